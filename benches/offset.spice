@@ -33,16 +33,8 @@ let vout_dark = v(outp) - v(outn)
 set vout_dark = "$&vout_dark"
 let gate_cm = (v(canp) + v(cann)) / 2
 set gate_cm = "$&gate_cm"
-* smallest VDS - VDSAT over the cancellation pair, the TIA input pair and every tail
-let headroom_dark_v = 10
-foreach device xtia.xcancellation.xm1.msky130_fd_pr__nfet_01v8 xtia.xcancellation.xm2.msky130_fd_pr__nfet_01v8 xtia.xcancellation.xm3.msky130_fd_pr__nfet_01v8 xtia.xamplifier.xm1.msky130_fd_pr__nfet_01v8_lvt xtia.xamplifier.xm2.msky130_fd_pr__nfet_01v8_lvt xtia.xamplifier.xm5.msky130_fd_pr__nfet_01v8 xtia.xcommon_mode.xm3.msky130_fd_pr__nfet_01v8 xlimiter.xla1.xm3.msky130_fd_pr__nfet_01v8 xlimiter.xla2.xm3.msky130_fd_pr__nfet_01v8 xlimiter.xla3.xm3.msky130_fd_pr__nfet_01v8 xdriver.xm3.msky130_fd_pr__nfet_01v8 xintegrator.xm3.msky130_fd_pr__nfet_01v8 xintegrator.xm8.msky130_fd_pr__nfet_01v8
-  let margin = @m.xcore.{$device}[vds] - @m.xcore.{$device}[vdsat]
-  if margin lt headroom_dark_v
-    let headroom_dark_v = margin
-  end
-end
-print headroom_dark_v
-set headroom_dark_v = "$&headroom_dark_v"
+* every device's operating point, for the headroom post script
+show m : vds vdsat id > devices_dark.txt
 ac lin 1 20MEG 20MEG
 let residual_offset_ua = abs($vout_dark) / (mag(v(outp) - v(outn)) / 80.4m) * 1e6
 print residual_offset_ua
@@ -50,21 +42,13 @@ print residual_offset_ua
 * closed loop, 8 uA of light per detector
 alter vopt dc = 99.5u
 op
-let headroom_lit_v = 10
-foreach device xtia.xcancellation.xm1.msky130_fd_pr__nfet_01v8 xtia.xcancellation.xm2.msky130_fd_pr__nfet_01v8 xtia.xcancellation.xm3.msky130_fd_pr__nfet_01v8 xtia.xamplifier.xm1.msky130_fd_pr__nfet_01v8_lvt xtia.xamplifier.xm2.msky130_fd_pr__nfet_01v8_lvt xtia.xamplifier.xm5.msky130_fd_pr__nfet_01v8 xtia.xcommon_mode.xm3.msky130_fd_pr__nfet_01v8 xlimiter.xla1.xm3.msky130_fd_pr__nfet_01v8 xlimiter.xla2.xm3.msky130_fd_pr__nfet_01v8 xlimiter.xla3.xm3.msky130_fd_pr__nfet_01v8 xdriver.xm3.msky130_fd_pr__nfet_01v8 xintegrator.xm3.msky130_fd_pr__nfet_01v8 xintegrator.xm8.msky130_fd_pr__nfet_01v8
-  let margin = @m.xcore.{$device}[vds] - @m.xcore.{$device}[vdsat]
-  if margin lt headroom_lit_v
-    let headroom_lit_v = margin
-  end
-end
-print headroom_lit_v
-set headroom_lit_v = "$&headroom_lit_v"
-let steer_p = @m.xcore.xtia.xcancellation.xm1.msky130_fd_pr__nfet_01v8[id]
-let steer_n = @m.xcore.xtia.xcancellation.xm2.msky130_fd_pr__nfet_01v8[id]
-let steered_fraction = abs(steer_p - steer_n) / (steer_p + steer_n)
+show m : vds vdsat id > devices_lit.txt
+
+* steering, from the degeneration voltages, so no device is named
+let drop_p = v(xcore.xtia.sourcep) - v(xcore.xtia.cantail)
+let drop_n = v(xcore.xtia.sourcen) - v(xcore.xtia.cantail)
+let steered_fraction = abs(drop_p - drop_n) / (drop_p + drop_n)
 print steered_fraction
-let headroom_v = min($headroom_dark_v, $headroom_lit_v)
-print headroom_v
 alter vopt dc = 0
 
 * open loop, gates held at the closed loop's common mode; two Newton steps on the TIA output
