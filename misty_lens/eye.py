@@ -146,6 +146,21 @@ def drift_ua(time, state_v, scale_v_per_ua, rate, start, judged):
     return abs(mean_over(judged[-1] + 1) - mean_over(judged[0])) / abs(scale_v_per_ua)
 
 
+def wander_ua(time, state_v, scale_v_per_ua, rate, start, judged):
+    """Peak-to-peak loop state over the window, averaged over a bit, referred to the input."""
+    if not math.isfinite(scale_v_per_ua) or scale_v_per_ua == 0:
+        raise RecordError("the loop state has no usable scale")
+    unit = 1.0 / rate
+    centres = start + (np.asarray(judged) + 0.5) * unit
+    edges = np.concatenate([centres - unit / 2, centres[-1:] + unit / 2])
+    if time[0] > edges[0] or time[-1] < edges[-1]:
+        raise RecordError("the record does not cover the window for the loop state")
+    # bit averages from the integral of the state, which keeps uneven time steps honest
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (state_v[1:] + state_v[:-1]))])
+    means = np.diff(np.interp(edges, time, area)) / unit
+    return float((means.max() - means.min()) / abs(scale_v_per_ua))
+
+
 def logged_value(log_text, name):
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log_text)
     if not found:
@@ -169,29 +184,37 @@ def judge(folder, rate, order=7):
     time = record["time"]
     bits = prbs.sent_bits(order)
     judged = prbs.window(order=order)
-    eye = Eye(time, record["vout"], bits, rate, prbs.start_time(rate), judged)
-    drift = drift_ua(time, record["vcan"], logged_value(text, "can_scale_v_per_ua"), rate, prbs.start_time(rate), judged)
-    if drift > DRIFT_LIMIT_UA:
-        raise RecordError(f"the loop state drifts {drift:.4f} uA across the window, more than {DRIFT_LIMIT_UA} uA")
-    begin = prbs.start_time(rate) + judged[0] / rate
-    inside = time >= begin
-    return {
+    start = prbs.start_time(rate)
+    eye = Eye(time, record["vout"], bits, rate, start, judged)
+    scale = logged_value(text, "can_scale_v_per_ua")
+    figures = {
         "eye_width_ui": eye.width_ui(),
         "eye_height_mv": eye.height_v() * 1e3,
         "crossing_skew_ui": eye.crossing_skew_ui(),
-        "loop_drift_ua": drift,
-        "latency_ps": eye.latency * 1e12,
-        "supply_ma": abs(record["isupply"][inside].mean()) * 1e3,
     }
+    if order == prbs.LONG_ORDER:
+        # A PRBS15 window is no whole period, so the loop state is reported as wander rather than judged as drift.
+        figures["loop_wander_ua"] = wander_ua(time, record["vcan"], scale, rate, start, judged)
+    else:
+        drift = drift_ua(time, record["vcan"], scale, rate, start, judged)
+        if drift > DRIFT_LIMIT_UA:
+            raise RecordError(f"the loop state drifts {drift:.4f} uA across the window, more than {DRIFT_LIMIT_UA} uA")
+        figures["loop_drift_ua"] = drift
+    begin = start + judged[0] / rate
+    inside = time >= begin
+    figures["latency_ps"] = eye.latency * 1e12
+    figures["supply_ma"] = abs(record["isupply"][inside].mean()) * 1e3
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Judge an eye run (the post script of the eye benches).")
     parser.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
+    parser.add_argument("--order", type=int, default=7, choices=sorted(prbs.TAPS), help="PRBS order of the stimulus")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     try:
-        figures = judge(arguments.folder, arguments.rate)
+        figures = judge(arguments.folder, arguments.rate, arguments.order)
     except RecordError as error:
         print(f"eye figures void: {error}", file=sys.stderr)
         return 1

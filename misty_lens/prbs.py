@@ -15,6 +15,13 @@ TAIL_BITS = 4  # sent after the judged window, so its last bits have something a
 PATTERN_BITS = 300
 EDGE = 100e-12
 
+# PRBS15 long eye: the record starts this many bits before the end of the period, so it crosses the wrap, where
+# the only run of 15 ones meets the run of 14 zeros and the zero-heavy stretch that moves the baseline most.
+LONG_ORDER = 15
+LONG_BEFORE_WRAP = 3000
+LONG_BITS = 6000
+LONG_SETTLE_BITS = 200  # not judged
+
 
 def prbs(order, count, seed=None):
     """count bits of PRBS(order) from a Fibonacci register seeded with all ones."""
@@ -30,11 +37,34 @@ def prbs(order, count, seed=None):
 
 def sent_bits(order=7):
     """Every bit of the eye stimulus, judged or not, in order."""
+    if order == LONG_ORDER:
+        return long_bits()
     return prbs(order, PATTERN_BITS + TAIL_BITS)
+
+
+def long_bits():
+    """The PRBS15 long-eye stimulus, from LONG_BEFORE_WRAP bits before the end of a period."""
+    period = (1 << LONG_ORDER) - 1
+    pattern = prbs(LONG_ORDER, period)
+    first = period - LONG_BEFORE_WRAP
+    return pattern[(first + np.arange(LONG_BITS + TAIL_BITS)) % period]
+
+
+def long_window():
+    """Judged bits of the long eye, as indices into long_bits()."""
+    return np.arange(LONG_SETTLE_BITS, LONG_BITS)
+
+
+def period_index(indices):
+    """Position within the PRBS15 period of long-eye bit indices."""
+    period = (1 << LONG_ORDER) - 1
+    return (period - LONG_BEFORE_WRAP + np.asarray(indices)) % period
 
 
 def window(bits_total=PATTERN_BITS, order=7):
     """Indices of the judged bits: the last full pattern period before the tail."""
+    if order == LONG_ORDER:
+        return long_window()
     period = (1 << order) - 1
     return np.arange(bits_total - period, bits_total)
 
@@ -43,8 +73,9 @@ def start_time(rate):
     return LEAD_BITS / rate
 
 
-def stop_time(rate):
-    return (LEAD_BITS + PATTERN_BITS + TAIL_BITS) / rate
+def stop_time(rate, order=7):
+    bits = LONG_BITS if order == LONG_ORDER else PATTERN_BITS
+    return (LEAD_BITS + bits + TAIL_BITS) / rate
 
 
 def optical_pwl(bits, rate, low_ua=LOW_UA, high_ua=HIGH_UA, edge=EDGE):
@@ -66,6 +97,8 @@ def optical_pwl(bits, rate, low_ua=LOW_UA, high_ua=HIGH_UA, edge=EDGE):
 
 def stimulus_deck(rate, order=7):
     bits = sent_bits(order)
+    if order == LONG_ORDER:
+        order = f"15 from {LONG_BEFORE_WRAP} bits before the end of its period,"
     corners = optical_pwl(bits, rate)
     lines = [
         f"* PRBS{order} optical stimulus at {rate / 1e9:g} Gb/s, {LOW_UA:g} uA to {HIGH_UA:g} uA per detector",
@@ -77,7 +110,7 @@ def stimulus_deck(rate, order=7):
     return "\n".join(lines) + "\n"
 
 
-STIMULI = {"prbs7_1g.spice": 1e9, "prbs7_1g25.spice": 1.25e9}
+STIMULI = {"prbs7_1g.spice": (1e9, 7), "prbs7_1g25.spice": (1.25e9, 7), "prbs15_long_1g.spice": (1e9, LONG_ORDER)}
 
 
 def main(argv=None):
@@ -85,8 +118,8 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="where the stimulus files go (benches/stimulus)")
     folder = parser.parse_args(argv).folder
     folder.mkdir(parents=True, exist_ok=True)
-    for name, rate in STIMULI.items():
-        (folder / name).write_text(stimulus_deck(rate))
+    for name, (rate, order) in STIMULI.items():
+        (folder / name).write_text(stimulus_deck(rate, order))
 
 
 if __name__ == "__main__":

@@ -81,3 +81,14 @@ def test_missing_scale_voids(tmp_path):
     (tmp_path / "run.log").write_text("nothing here\n")
     with pytest.raises(eye.RecordError, match="prints no"):
         eye.judge(tmp_path, RATE)
+
+
+def test_wander_of_a_known_ramp():
+    time = np.arange(0.0, 400e-9, 5e-12)
+    judged = np.arange(100, 300)
+    # 10 mV across the 200-bit window at 50 mV/uA is 0.2 uA, less one bit's worth of slope from the averaging
+    state = 0.3 + 0.01 * np.clip((time - 101e-9) / 200e-9, 0, 1)
+    assert eye.wander_ua(time, state, 0.05, RATE, 1e-9, judged) == pytest.approx(0.199, abs=0.002)
+    assert eye.wander_ua(time, state[::-1], -0.05, RATE, 1e-9, judged) == pytest.approx(0.199, abs=0.002)
+    with pytest.raises(eye.RecordError, match="does not cover"):
+        eye.wander_ua(time[time < 250e-9], state[time < 250e-9], 0.05, RATE, 1e-9, judged)

@@ -35,5 +35,39 @@ def test_stimulus_levels_and_edges():
 
 
 def test_committed_stimulus_is_regenerated_exactly():
-    for name, rate in prbs.STIMULI.items():
-        assert (STIMULUS / name).read_text() == prbs.stimulus_deck(rate)
+    for name, (rate, order) in prbs.STIMULI.items():
+        assert (STIMULUS / name).read_text() == prbs.stimulus_deck(rate, order)
+
+
+def baseline_peak(tau_bits):
+    """Period position where the PRBS15 bits, low-passed over tau_bits, stray furthest from balance."""
+    period = (1 << 15) - 1
+    signs = 2.0 * prbs.prbs(15, period) - 1.0
+    decay = np.exp(-1.0 / tau_bits)
+    level, levels = 0.0, np.empty(2 * period)
+    for index, sign in enumerate(np.concatenate([signs, signs])):
+        level = decay * level + (1 - decay) * sign
+        levels[index] = level
+    return int(np.argmax(np.abs(levels[period:])))
+
+
+def test_long_window_holds_the_hardest_stretch():
+    held = set(prbs.period_index(prbs.long_window()).tolist())
+    period = (1 << 15) - 1
+    bits = prbs.prbs(15, period)
+    assert all(bits[32752 + k] == 1 for k in range(15)) and bits[32751] == 0
+    assert set(range(32752, 32767)) <= held
+    assert all(bits[k] == 0 for k in range(14)) and bits[14] == 1
+    assert set(range(14)) <= held
+    # the loop's time constant lies between about 100 and 1000 bits
+    for tau_bits in (100, 300, 1000):
+        assert baseline_peak(tau_bits) in held
+
+
+def test_long_bits_follow_the_period():
+    bits = prbs.long_bits()
+    whole = prbs.prbs(15, (1 << 15) - 1)
+    assert len(bits) == prbs.LONG_BITS + prbs.TAIL_BITS
+    assert np.array_equal(bits[: prbs.LONG_BEFORE_WRAP], whole[-prbs.LONG_BEFORE_WRAP :])
+    assert np.array_equal(bits[prbs.LONG_BEFORE_WRAP :], whole[: len(bits) - prbs.LONG_BEFORE_WRAP])
+    assert prbs.stop_time(1e9, 15) * 1e9 >= prbs.LONG_BITS
