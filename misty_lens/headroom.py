@@ -1,8 +1,8 @@
 """Smallest VDS over VDSAT of the receiver's transistors, from ngspice's device tables.
 
-The offset bench writes `show m : vds vdsat id` after each operating point. Device names are not used, because the
-extraction of a drawn cell renumbers its devices. BSIM4 reports vds and vdsat of a PMOS as positive numbers, so
-one margin serves both types.
+The offset bench writes `show m : vgs vds vdsat id` after each operating point. Device names are not used, because
+the extraction of a drawn cell renumbers its devices. BSIM4 reports the voltages of a PMOS as positive numbers, so
+one margin serves both types. A diode-connected device is saturated by construction and is passed over.
 """
 
 import argparse
@@ -16,7 +16,8 @@ from misty_lens.eye import RecordError
 # The bias start-up's detector device rests in triode by design and its switch is off, and a layout's dummies
 # carry no current. Every other device carries 10 uA or more.
 LEAST_CURRENT_A = 2e-6
-PARAMETERS = ("vds", "vdsat", "id")
+DIODE_V = 1e-3
+PARAMETERS = ("vgs", "vds", "vdsat", "id")
 
 
 def read_devices(path):
@@ -64,7 +65,11 @@ def read_devices(path):
 
 def tightest(devices):
     """The conducting device with the smallest VDS - VDSAT, and that margin."""
-    conducting = [device for device in devices if abs(device["id"]) >= LEAST_CURRENT_A]
+    conducting = [
+        device
+        for device in devices
+        if abs(device["id"]) >= LEAST_CURRENT_A and abs(device["vds"] - device["vgs"]) > DIODE_V
+    ]
     if not conducting:
         raise RecordError("no device carries current")
     worst = min(conducting, key=lambda device: device["vds"] - device["vdsat"])

@@ -12,7 +12,8 @@ def test_smallest_margin_of_conducting_devices():
     devices = headroom.read_devices(CASES / "show_table.txt")
     assert len(devices) == 8
     device, margin = headroom.tightest(devices)
-    # the start-up devices carry under 2 uA and are passed over; xm9 would read -0.164 V
+    # the start-up devices carry under 2 uA and the diode-connected load is saturated by construction, so both are
+    # passed over, where they would read -0.164 V and 0.055 V
     assert margin == pytest.approx(0.145, abs=1e-6)
     assert device["model"] == "xcore.xtia.xamplifier"
 

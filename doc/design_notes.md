@@ -64,6 +64,24 @@ ngspice on the kit's corners unless an entry says otherwise.
   loads at 100 C. The loads were widened from 64 um to 128 um and the reference raised from 8/11 to 3/4 of VDD. ss_hot
   now keeps 0.064 V to 0.081 V and ss_cold 0.16 V or more, for about 0.1 GHz of TIA bandwidth.
 
+- **Headroom at ss_hot under 0.1 V, and the rule checked on too few devices.** The headroom figure covered only the
+  tails and the two pairs, and at ss_hot it read 0.050 V (cancellation tail), 0.072 V (TIA tail) and 0.079 V (PMOS
+  loads). The cancellation pair's 45 uA of common-mode current flowed through RF, so the inputs sat 0.15 V below the
+  outputs and every device under them lost that much. Degenerated pfet_01v8_lvt sources now return half the
+  cancellation tail into each input, so RF carries no DC, and the common-mode reference went from 3/4 to 0.7 of VDD,
+  which gives the loads their margin back. The cancellation pair became nfet_01v8_lvt at W = 8 for a lower VGS. The
+  offset bench now reads VDS - VDSAT of every conducting device from ngspice's device table, and the TIA's smallest
+  margin over the 20 samples is 0.134 V at ss_hot.
+- **Input sources in triode.** The first input sources (W = 4, L = 2) needed 1.1 V of VSG at ss_hot and sat at
+  VDSAT = 0.58 V, so they delivered 19 uA of the 22 uA and left 20 mV of common-mode error. W = 32, L = 1 with 0.12 V
+  across each degeneration resistor keeps them 0.12 V or more over VDSAT.
+- **Offset loop corner at 1.0 MHz.** The lvt cancellation pair has more gm than the nfet_01v8 pair it replaced, which
+  raised the loop's crossover to 1.01 MHz at tt and ff_cold and 1.08 MHz at ss with 1.89 V and 0 C. The degeneration
+  went from 4.9 kOhm to 8.3 kOhm (L = 34), which puts the crossover at 0.57 MHz to 0.88 MHz and also lowers the
+  pair's noise.
+- **Noise.** The input sources add about as much noise as RF, so the input noise rose from 60.5 nA to 77 nA at
+  ss_hot, still half of the 150 nA stretch figure.
+
 ## Offset integrator
 
 - **Common-mode error pair in triode**, as in the TIA. The loads and mirror diodes are pfet_01v8_lvt.
