@@ -6,7 +6,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup eye-typ test check stimulus plots clean
+CROSSED := ss_fast_supply,ff_slow_supply,sf_hot,sf_cold,fs_hot,fs_cold,ss_low_passives,ff_high_passives
+
+.PHONY: all setup eye-typ eye-long crossed-corners test check stimulus plots clean
 
 all: eye-typ
 
@@ -22,6 +24,14 @@ setup: $(VENV)/.done
 
 eye-typ: setup
 	signoff sim signoff/misty_lens.toml eye --corner tt
+
+# PRBS15 across the period's wrap, about 6 minutes of one core per corner; recorded in doc/eye_long.md
+eye-long: setup
+	signoff sim runs/eye_long.toml eye_long --corner tt,ss_hot -j 2 --out build/eye_long
+
+# every short bench at the crossings of the specification's ranges; recorded in doc/crossed_corners.md
+crossed-corners: setup
+	signoff sim runs/crossed.toml ac stability supply startup eye offset --corner $(CROSSED) -j $(JOBS) --out build/crossed
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests

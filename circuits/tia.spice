@@ -57,8 +57,8 @@ XC1 REF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * error pair
 * small, for a loop gain near 7 and 85 deg or more of margin
-XM1 DSENSE SENSE TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 CMO REF TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 DSENSE SENSE TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 CMO REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 50 uA
 XM3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 

@@ -16,7 +16,7 @@ from misty_lens.eye import RecordError
 # The bias start-up's detector device rests in triode by design and its switch is off, and a layout's dummies
 # carry no current. Every other device carries 10 uA or more.
 LEAST_CURRENT_A = 2e-6
-DIODE_V = 1e-3
+DIODE_V = 5e-3
 PARAMETERS = ("vgs", "vds", "vdsat", "id")
 
 

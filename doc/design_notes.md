@@ -82,6 +82,14 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Noise.** The input sources add about as much noise as RF, so the input noise rose from 60.5 nA to 77 nA at
   ss_hot, still half of the 150 nA stretch figure.
 
+- **Crossed corners at 1.71 V and 100 C.** With fast NMOS at low supply the cascodes, whose gates sit on VDD, left
+  the input pair 0.065 V over VDSAT, and the loads and the input sources had 0.07 V to 0.09 V. Three attempts were
+  recorded. Cascodes of nfet_01v8_lvt at W = 36 moved the squeeze to the cascodes themselves (0.070 V). lvt cascodes at
+  W = 18 with the loads widened to 192 um and the input sources to 48 um gave 0.103 V or more on the TIA at sf, ff and
+  fs with 1.71 V and 100 C. Cascodes at W = 24 lost it again at sf (0.079 V), so W = 18 stays. The common-mode error
+  pair became lvt for its tail at fs and 100 C. The wider loads cost the ss_hot bandwidth about 50 MHz (714 MHz on
+  the schematic).
+
 ## Offset integrator
 
 - **Common-mode error pair in triode**, as in the TIA. The loads and mirror diodes are pfet_01v8_lvt.
