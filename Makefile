@@ -6,9 +6,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 CROSSED := ss_fast_supply,ff_slow_supply,sf_hot,sf_cold,fs_hot,fs_cold,ss_low_passives,ff_high_passives
 
-.PHONY: all setup eye-typ eye-long crossed-corners test check stimulus plots clean
+.PHONY: all setup eye-typ eye-long crossed-corners test check layout layout-plot stimulus plots clean
 
 all: eye-typ
 
@@ -36,13 +39,27 @@ crossed-corners: setup
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+layout: build/layout/tia.gds
+
+# Magic stops at the first Tcl error without writing the GDS, so a missing GDS is the failure.
+build/layout/tia.gds: layout/tia.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: $@ was not written"; exit 1; }
+
+layout-plot: doc/tia_layout.png
+
+doc/tia_layout.png: build/layout/tia.gds doc/layout_plot.py
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/tia.gds $@
 
 stimulus: setup
 	$(VENV)/bin/python -m misty_lens.prbs benches/stimulus

@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed by reading it against the specification before any circuit was drawn, and a second reading
-added three more cases (13 to 15). Every figure in a failing case below is a hand estimate from that reading. The last
-column says whether the test or run that covers the case exists in the project today.
+added three more cases (13 to 15). A later review of the first cut as built, and of the plan for the drawn TIA and
+the model, added cases 16 to 20, some of them confirmed on the schematic. Other figures in a failing case are hand
+estimates from those readings. The last column says whether the test or run that covers the case exists in the
+project today.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +129,49 @@ column says whether the test or run that covers the case exists in the project t
        offset loop's and this loop's.
      - Stability bench.
      - yes
+   * - 16
+     - Once the TIA's layout is simulated, the offset bench's probes of named devices inside the TIA point at devices
+       that the extraction renumbers. Each probe is an ngspice error that voids the run, so residual_offset would fail
+       at every corner and sample, with the headroom and steering rows.
+     - high
+     - The offset bench names no device. Headroom comes from ngspice's device table (``show``) over every conducting
+       device, read by misty_lens/headroom.py, and steering from the cancellation pair's degeneration voltages
+       (SOURCEP, SOURCEN, CANTAIL, labelled in the layout).
+     - Offset bench at every corner, on the schematic and with the TIA extracted.
+     - EXISTS16
+   * - 17
+     - The integrator OTA gained only about 19, because its common-mode sense resistors loaded its outputs, so
+       8 uA of steering left about 9 mV at the limiter output. Confirmed on the schematic: the settled crossing skew
+       was -0.039 UI at ss_cold after power-up and -0.067 UI to -0.076 UI on PRBS15.
+     - high
+     - FIX17
+     - The offset bench prints the OTA's gain at the lit operating point (``ota_dc_gain``, at least 200). The
+       acquire bench prints the crossing skew of its last 1,000 bits, and ``make eye-long`` that of the PRBS15
+       record.
+     - EXISTS17
+   * - 18
+     - The headroom rule failed at ss_hot (0.064 V to 0.081 V on the TIA's tail and loads), and the row left out
+       ss_hot, the PMOS loads, the cascodes, the limiter pairs and the integrator.
+     - medium
+     - Degenerated PMOS sources return the cancellation pair's common-mode current into the TIA inputs, so RF carries
+       no DC, and the output common mode is 0.7 of VDD. The row covers every conducting, non-diode device.
+     - ``stacked_headroom`` at all four corners on 20 samples, dark and lit, and at the crossed corners
+       (doc/crossed_corners.md).
+     - yes
+   * - 19
+     - A model that clipped only at the driver's swing would drive its offset loop about three times too weakly
+       under data, because the transistor loop senses la3, which clips at about 0.79 V.
+     - medium
+     - The model clips at la3's swing where its loop senses, then applies the driver's gain and its own clipping.
+     - The model's characterisation against la_stage and cml_driver, and its acquisition against the acquire bench.
+     - no (model not built)
+   * - 20
+     - PRBS15 from the all-ones seed has its only run of 15 ones at bit 32,752, its run of 14 zeros right after the
+       wrap and the stretch that moves the baseline most just after that, so a record from bit 0 misses the worst
+       wander.
+     - medium
+     - The transistor eye-long record starts 3,000 bits before the end of the period. The model runs a whole period
+       after settling.
+     - tests/test_prbs.py checks that the judged PRBS15 window holds both runs and the peak of the low-passed
+       disparity for loop time constants of 100 to 1,000 bits. ``make eye-long`` at tt and ss_hot.
+     - yes (transistor record), model no
