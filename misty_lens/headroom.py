@@ -2,7 +2,9 @@
 
 The offset bench writes `show m : vgs vds vdsat id` after each operating point. Device names are not used, because
 the extraction of a drawn cell renumbers its devices. BSIM4 reports the voltages of a PMOS as positive numbers, so
-one margin serves both types. A diode-connected device is saturated by construction and is passed over.
+one margin serves both types. An extraction may name either diffusion the source, so a device that conducts from
+its netlist drain to its source reads a negative vds, and its margin is |vds| - vdsat. A diode-connected device is
+saturated by construction and is passed over.
 """
 
 import argparse
@@ -65,15 +67,21 @@ def read_devices(path):
 
 def tightest(devices):
     """The conducting device with the smallest VDS - VDSAT, and that margin."""
-    conducting = [
-        device
-        for device in devices
-        if abs(device["id"]) >= LEAST_CURRENT_A and abs(device["vds"] - device["vgs"]) > DIODE_V
-    ]
+    conducting = [device for device in devices if abs(device["id"]) >= LEAST_CURRENT_A and not diode(device)]
     if not conducting:
         raise RecordError("no device carries current")
-    worst = min(conducting, key=lambda device: device["vds"] - device["vdsat"])
-    return worst, worst["vds"] - worst["vdsat"]
+    worst = min(conducting, key=margin)
+    return worst, margin(worst)
+
+
+def margin(device):
+    return abs(device["vds"]) - device["vdsat"]
+
+
+def diode(device):
+    """Gate on the diffusion that acts as the drain."""
+    gate_drain = device["vgs"] - device["vds"] if device["vds"] >= 0 else device["vgs"]
+    return abs(gate_drain) <= DIODE_V
 
 
 def main(argv=None):

@@ -10,10 +10,11 @@ CASES = Path(__file__).parent / "cases"
 
 def test_smallest_margin_of_conducting_devices():
     devices = headroom.read_devices(CASES / "show_table.txt")
-    assert len(devices) == 8
+    assert len(devices) == 10
     device, margin = headroom.tightest(devices)
     # the start-up devices carry under 2 uA and the diode-connected load is saturated by construction, so both are
-    # passed over, where they would read -0.164 V and 0.055 V
+    # passed over, where they would read -0.164 V and 0.055 V. x21 conducts from its netlist drain to its source
+    # (0.392 - 0.192 = 0.200 V), and x30 is a diode whose gate sits on its netlist source.
     assert margin == pytest.approx(0.145, abs=1e-6)
     assert device["model"] == "xcore.xtia.xamplifier"
 
