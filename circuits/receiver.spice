@@ -9,8 +9,7 @@ Xintegrator VDD VSS SENSP SENSN INTP INTN ICMO ICMI NBIAS offset_integrator
 Xbias VDD VSS NBIAS bias
 
 * wire loads, 0.15 fF/um over the floorplan
-Cinp INP VSS 10f
-Cinn INN VSS 10f
+* The TIA sits at the detector edge and its extraction holds the input wiring, so INP and INN get no estimate here.
 Ctiap TIAP VSS 3f
 Ctian TIAN VSS 3f
 Csensp SENSP VSS 15f

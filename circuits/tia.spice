@@ -8,9 +8,9 @@ XM1 DRAINN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=6 ad=13.92 as
 XM2 DRAINP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * cascodes
-* The gates sit on VDD, which needs no bias and leaves the input pair 0.27 V over VDSAT at ss_cold. Without them the
-* input pair's gate-drain capacitance would sit across RF, multiplied by the loop gain.
-* 36 um, 0.4 V over VDSAT at ss_cold
+* The gates sit on VDD, which needs no bias. Without them the input pair's gate-drain capacitance would sit across RF,
+* multiplied by the loop gain.
+* lvt and 18 um, which splits the room between pair and cascode at fast and hot with 1.71 V
 XM3 OUTN VDD DRAINN VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 XM4 OUTP VDD DRAINP VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
@@ -19,7 +19,7 @@ XM4 OUTP VDD DRAINP VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=2 ad=5.22 as=
 XM5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=352 L=1 nf=44 ad=102.08 as=102.08 pd=729.52 ps=729.52
 
 * loads
-* lvt and wide for a low VSG and VDSAT, so CMO stays high enough for the error pair
+* lvt and wide for a low VSG and VDSAT, 0.13 V over VDSAT at ff with 1.71 V and 100 C
 XM6 OUTN CMI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=0.35 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
 XM7 OUTP CMI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=0.35 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
 .ends tia_amplifier

@@ -13,9 +13,9 @@ set size {
     filter       {w 10   l 10}
     error        {w 4    l 0.5}
     error_tail   {w 4    l 1}
-    diode        {w 2.4  l 0.35}
+    diode        {w 3.6  l 0.35}
     cancel       {w 4    l 1}
-    degeneration {w 1.41 l 25}
+    degeneration {w 1.41 l 34}
     cancel_tail  {w 3.6  l 1}
     source       {w 8    l 1}
     source_res   {w 0.69 l 11}
@@ -151,17 +151,16 @@ proc strip {cell kind w l gates columns x y {span {}} {column_order {}} {gate_or
     return [list $left $right]
 }
 
-# A stack of poly resistor stripes along x, at the generator's own pitch; a stripe may carry its own length
+# A stack of poly resistor stripes along x, at the generator's own pitch
 proc resistors {cell kind w l ends x y} {
     set pitch [expr {$w + 0.48}]
     set count [llength $ends]
+    set name ${cell}_[string map {. p} $l]
+    set found [generate $name $kind [list w $w l $l nx 1 guard 0]]
     set heads {}
     set index -1
     foreach end $ends {
         incr index
-        set length [expr {[llength $end] > 2 ? [lindex $end 2] : $l}]
-        set name ${cell}_[string map {. p} $length]
-        set found [generate $name $kind [list w $w l $length nx 1 guard 0]]
         set yc [expr {$y + ($index - ($count - 1) / 2.0) * $pitch}]
         place $name $x $yc 270
         # turned by 270 degrees, a head at (hx, hy) lands at (x - hy, yc + hx), the upper head at the left end
@@ -249,14 +248,15 @@ set tail_x 82.2
 set sense_x 96.0
 set east 104.0
 set feedback_x 12.0
-set degeneration_x 38.6
+set degeneration_x 43.1
 set cancel_x 27.0
-set tail_strip_x 56.6
+set tail_strip_x 60.5
+set tail_strip_y 8.6
 set vdd_y 39.3
 set vss_y 40.3
 
 proc half {} {
-    global amp tail_x sense_x east feedback_x degeneration_x cancel_x tail_strip_x vdd_y vss_y side
+    global amp tail_x sense_x east feedback_x degeneration_x cancel_x vdd_y vss_y side
     set s $side
     set u [expr {$side > 0 ? "u" : "l"}]
 
@@ -271,29 +271,28 @@ proc half {} {
     }
     tap VSS [expr {$amp - 3.6}] [expr {$amp + 3.6}] [expr {$s * 13.7}]
 
-    # cascodes, A BB A between dummies
+    # cascodes, A B between dummies, B A in the lower row
     set span [list [expr {$amp - 4.2}] [expr {$amp + 4.2}]]
     set y [expr {$s * 20.0}]
     set w [size cascode w]
     set l [size cascode l]
     foreach {cell gates columns dx} {
-        tia_cascode_dummy {VSS} {VSS VSS} -3.0
-        tia_cascode_a {VDD} {OUTN DRAINN} -1.6
-        tia_cascode_b {VDD VDD} {OUTP DRAINP OUTP} 0
-        tia_cascode_a {VDD} {DRAINN OUTN} 1.6
-        tia_cascode_dummy {VSS} {VSS VSS} 3.0
+        tia_cascode_dummy {VSS} {VSS VSS} -2.1
+        tia_cascode_a {VDD} {OUTN DRAINN} -0.7
+        tia_cascode_b {VDD} {DRAINP OUTP} 0.7
+        tia_cascode_dummy {VSS} {VSS VSS} 2.1
     } {
-        strip $cell sky130_fd_pr__nfet_01v8 $w $l $gates $columns [expr {$amp + $dx}] $y $span {OUTN OUTP DRAINN DRAINP VSS} {VDD VSS}
+        strip $cell sky130_fd_pr__nfet_01v8_lvt $w $l $gates $columns [expr {$amp + $dx}] $y $span {OUTN OUTP DRAINN DRAINP VSS} {VDD VSS}
     }
     tap VSS [expr {$amp - 4.2}] [expr {$amp + 4.2}] [expr {$s * 26.8}]
 
-    # PMOS loads, ABBA ABBA in pairs of fingers between dummies
-    rect nwell [expr {$amp - 6.7}] [expr {$s * 27.4}] [expr {$amp + 6.7}] [expr {$s * 38.8}]
+    # PMOS loads, ABBA ABBA ABBA in pairs of fingers between dummies
+    rect nwell [expr {$amp - 9.5}] [expr {$s * 27.4}] [expr {$amp + 9.5}] [expr {$s * 38.8}]
     strip tia_load sky130_fd_pr__pfet_01v8_lvt [size load w] [size load l] \
-        [concat VDD [lrepeat 16 CMI] VDD] \
-        {VDD VDD OUTN VDD OUTP VDD OUTP VDD OUTN VDD OUTN VDD OUTP VDD OUTP VDD OUTN VDD VDD} \
+        [concat VDD [lrepeat 24 CMI] VDD] \
+        [concat VDD [lrepeat 3 VDD OUTN VDD OUTP VDD OUTP VDD OUTN] VDD VDD] \
         $amp [expr {$s * 32.0}] {} {OUTN OUTP VDD} {CMI VDD}
-    tap VDD [expr {$amp - 6.2}] [expr {$amp + 6.2}] [expr {$s * 38.3}] n
+    tap VDD [expr {$amp - 9.0}] [expr {$amp + 9.0}] [expr {$s * 38.3}] n
 
     # tail, four strips of eleven fingers
     foreach y {6.2 17.6} {
@@ -306,10 +305,10 @@ proc half {} {
     strip tia_cancel sky130_fd_pr__nfet_01v8_lvt [size cancel w] [size cancel l] {CANP CANP} \
         {SOURCEP INP SOURCEP} $cancel_x [expr {$s * 9.0}] [list 23.8 30.0] {INP SOURCEP}
     tap VSS 25.5 28.5 [expr {$s * 6.2}]
-    rect nwell 23.0 [expr {$s * 12.9}] 32.0 [expr {$s * 22.7}]
+    rect nwell 22.4 [expr {$s * 12.9}] 32.0 [expr {$s * 22.7}]
     tap VDD 23.6 31.6 [expr {$s * 13.4}] n
-    strip tia_source sky130_fd_pr__pfet_01v8_lvt [size source w] [size source l] [lrepeat 4 PGATE] \
-        {PSOURCEP INP PSOURCEP INP PSOURCEP} $cancel_x [expr {$s * 18.2}] [list 23.8 32.8] {INP PSOURCEP}
+    strip tia_source sky130_fd_pr__pfet_01v8_lvt [size source w] [size source l] [lrepeat 6 PGATE] \
+        {PSOURCEP INP PSOURCEP INP PSOURCEP INP PSOURCEP} $cancel_x [expr {$s * 18.2}] [list 22.6 32.8] {INP PSOURCEP}
     resistors tia_source_res sky130_fd_pr__res_high_po_0p69 [size source_res w] [size source_res l] \
         {{PSOURCEP VDD}} 40.2 [expr {$s * 17.0}]
 
@@ -361,17 +360,17 @@ resistors tia_degeneration sky130_fd_pr__res_high_po_1p41 [size degeneration w] 
     {{VSS VSS} {SOURCEN CANTAIL} {SOURCEP CANTAIL} {VSS VSS}} $degeneration_x 0
 trunk VSS 1.0 -1.8 1.8
 trunk VSS 23.2 -2.9 2.9
-trunk CANTAIL 53.0 -1.0 1.0
-trunk VSS 53.8 -2.9 2.9
+trunk CANTAIL 62.0 -1.0 8.8
+trunk VSS 62.8 -2.9 9.4
 
 # cancellation tail and the source reference's sink
+# This strip sits above the axis because the degeneration reaches almost to the input pair's guard ring. It is
+# kept clear of the INP bar.
 strip tia_cancel_tail sky130_fd_pr__nfet_01v8 [size cancel_tail w] [size cancel_tail l] {NBIAS NBIAS NBIAS} \
-    {PGATE VSS CANTAIL VSS} $tail_strip_x 0 [list 54.6 59.5] {PGATE VSS CANTAIL}
-strap CANTAIL 0.16 52.8 54.8
-tap VSS 54.4 58.8 -2.6
-trunk PGATE 58.2 -23.6 51.4
-trunk NBIAS 56.6 -34 2.7
-trunk VSS 55.8 -2.6 0.8
+    {PGATE VSS CANTAIL VSS} $tail_strip_x $tail_strip_y [list 56.4 63.2] {PGATE VSS CANTAIL}
+tap VSS [expr {$tail_strip_x - 2.2}] [expr {$tail_strip_x + 2.7}] [expr {$tail_strip_y - 2.6}]
+trunk PGATE 58.2 -23.6 23.6
+trunk NBIAS 56.6 -34 11.3
 
 # output sense resistors
 resistors tia_sense sky130_fd_pr__res_high_po_0p69 [size sense w] [size sense l] \
@@ -405,15 +404,15 @@ set ref_y [expr {([stripe 3] + [stripe 4]) / 2.0}]
 # common-mode error amplifier
 set cm_x 63.5
 set span {60.0 67.5}
-strip tia_error sky130_fd_pr__nfet_01v8 [size error w] [size error l] {SENSE REF} \
+strip tia_error sky130_fd_pr__nfet_01v8_lvt [size error w] [size error l] {SENSE REF} \
     {DSENSE CMT CMO} $cm_x -46.0 $span {DSENSE CMT CMO} {SENSE REF}
 tap VSS 60.5 66.5 -49.0
 strip tia_error_tail sky130_fd_pr__nfet_01v8 [size error_tail w] [size error_tail l] {NBIAS NBIAS} \
     {VSS CMT VSS} $cm_x -53.0 $span {CMT VSS}
-rect nwell 60.0 -62.6 67.4 -58.3
+rect nwell 60.0 -62.6 67.4 -57.4
 tap VDD 61.0 66.9 -62.2 n
 strip tia_diode sky130_fd_pr__pfet_01v8_lvt [size diode w] [size diode l] {DSENSE CMO} \
-    {DSENSE VDD CMO} $cm_x -60.0 $span {DSENSE VDD CMO}
+    {DSENSE VDD CMO} $cm_x -59.6 $span {DSENSE VDD CMO}
 foreach {name x y1 y2} {DSENSE 60.4 -60 -44  CMT 61.2 -52 -44.5  CMO 62.0 -61 -41.3  SENSE 62.8 -43.5 -42.3
                         REF 63.6 -47.7 -42.5  VSS 64.4 -52.5 -40.3  NBIAS 65.2 -50.5 -34  VDD 66.8 -62.5 -39.3} {
     trunk $name $x $y1 $y2
@@ -429,20 +428,24 @@ bar REF $ref_y [expr {$east_head + 1.2}] 72.0
 bar SENSE -42.3 62.8 99.4
 bar CMO -41.3 62.0 $east
 
-# source reference: its PMOS, its resistor and the hold capacitor, PGATE over VDD
-rect nwell 54.6 41.0 61.4 50.9
-tap VDD 55.4 60.6 41.6 n
-strip tia_source_reference sky130_fd_pr__pfet_01v8_lvt [size source w] [size source l] [lrepeat 4 PGATE] \
-    {PSOURCE PGATE PSOURCE PGATE PSOURCE} 58.0 46.4 {54.5 62.0} {PGATE PSOURCE}
-resistors tia_reference_res sky130_fd_pr__res_high_po_0p69 [size source_res w] [size source_res l] {{PSOURCE VDD}} 69.2 47.0
-trunk VDD 56.0 $vdd_y 41.6
-trunk PSOURCE 61.6 46.9 49.5
-trunk VDD 76.6 $vdd_y 47.1
+# source reference above the upper input source: hold capacitor, resistor and PMOS, PGATE over VDD
+# The capacitor is turned so that its bottom-plate contacts face west, away from the PGATE bar.
+set source_reference_y 31.2
 generate tia_hold_cap sky130_fd_pr__cap_mim_m3_1 [list w [size hold w] l [size hold l]]
-place tia_hold_cap 86.0 47.0
-rect m3 85.2 39.1 85.8 42.0
-via3 85.5 $vdd_y
-bar PGATE 47.0 58.2 81.0
+place tia_hold_cap 8.5 [expr {$source_reference_y + 0.3}] 180
+rect m3 8.2 [expr {$source_reference_y + 5.3}] 8.8 [expr {$vdd_y + 0.2}]
+via3 8.5 $vdd_y
+resistors tia_reference_res sky130_fd_pr__res_high_po_0p69 [size source_res w] [size source_res l] {{VDD PSOURCE}} \
+    25.0 $source_reference_y
+rect nwell 33.3 [expr {$source_reference_y - 5.4}] 42.7 [expr {$source_reference_y + 4.4}]
+tap VDD 34.1 41.7 [expr {$source_reference_y - 4.8}] n
+strip tia_source_reference sky130_fd_pr__pfet_01v8_lvt [size source w] [size source l] [lrepeat 6 PGATE] \
+    {PSOURCE PGATE PSOURCE PGATE PSOURCE PGATE PSOURCE} 38.0 $source_reference_y {} {PGATE PSOURCE}
+trunk VDD 16.6 $source_reference_y $vdd_y
+trunk PSOURCE 34.6 $source_reference_y [expr {$source_reference_y + 3.0}]
+trunk VDD 36.0 [expr {$source_reference_y - 4.8}] $vdd_y
+trunk PGATE 40.0 23.6 [expr {$source_reference_y + 4.9}]
+bar PGATE [expr {$source_reference_y + 0.3}] 13.0 40.0
 
 join_nets
 
@@ -454,7 +457,7 @@ foreach {name y} {OUTN 29.5 OUTP -29.5 FBN 22.8 FBP -22.8 CMI 34.0 NBIAS -34.0 C
 }
 pin SOURCEP 24.4 5.0 metal3 0
 pin SOURCEN 24.4 -5.0 metal3 0
-pin CANTAIL 53.0 0.5 metal3 0
+pin CANTAIL 62.0 0.5 metal3 0
 
 load tia
 cd $out
