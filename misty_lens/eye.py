@@ -70,14 +70,15 @@ class Eye:
         self.latency = self._latency(max_latency_ui)
 
     def samples(self, offset):
-        """The record at one offset (seconds) into every judged bit."""
-        return np.interp(self.start + self.judged * self.unit + offset, self.time, self.volts)
+        """The record at one offset (seconds) into every judged bit, or a column for each of several offsets."""
+        moments = self.start + self.judged * self.unit
+        return np.interp(np.add.outer(moments, offset), self.time, self.volts)
 
     def _latency(self, max_latency_ui):
         # Only a positive correlation with the sent bits counts, so an inverted record reads as closed.
         signs = 2.0 * self.bits[self.judged] - 1.0
         offsets = np.arange(0, int(max_latency_ui * PHASES)) * self.unit / PHASES
-        scores = [np.dot(signs, self.samples(offset)) for offset in offsets]
+        scores = signs @ self.samples(offsets)
         return offsets[int(np.argmax(scores))]
 
     def phases(self):
@@ -91,12 +92,8 @@ class Eye:
     def openings(self):
         """Per phase: lowest 1 and highest 0, in volts."""
         ones = self.bits[self.judged] == 1
-        lowest, highest = [], []
-        for offset in self.phases():
-            values = self.samples(offset)
-            lowest.append(values[ones].min())
-            highest.append(values[~ones].max())
-        return np.array(lowest), np.array(highest)
+        values = self.samples(self.phases())
+        return values[ones].min(axis=0), values[~ones].max(axis=0)
 
     def width_ui(self, slice_v=SLICE_V):
         lowest, highest = self.openings()

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from misty_lens import prbs
 
@@ -37,6 +38,28 @@ def test_stimulus_levels_and_edges():
 def test_committed_stimulus_is_regenerated_exactly():
     for name, (rate, order) in prbs.STIMULI.items():
         assert (STIMULUS / name).read_text() == prbs.stimulus_deck(rate, order)
+
+    for name, rate in prbs.REPEATING.items():
+        assert (STIMULUS / name).read_text() == prbs.repeating_deck(rate)
+
+
+def test_repeating_stimulus_unrolls_to_the_pattern():
+    rate = 1e9
+    corners = prbs.repeating_pwl(rate)
+    times = np.array([time for time, _ in corners])
+    watts = np.array([watts for _, watts in corners])
+    assert watts[0] == 0.0 and np.all(np.diff(times) >= 0)
+    assert np.allclose(np.diff(times)[np.abs(np.diff(watts)) > 0], 100e-12)
+
+    # unroll as ngspice does: the span from the repeat point to the last corner, again and again
+    repeat = prbs.repeat_time(rate)
+    assert repeat in times and watts[-1] == watts[times == repeat][0]
+    span = times[-1] - repeat
+    assert span == pytest.approx(127 / rate, rel=1e-12)
+    middles = (np.arange(400) + 0.6) / rate
+    folded = np.where(middles > times[-1], repeat + (middles - repeat) % span, middles)
+    levels = np.interp(folded, times, watts) * prbs.RESPONSIVITY * 1e6
+    assert np.allclose(levels, np.where(prbs.prbs(7, 400) == 1, prbs.HIGH_UA, prbs.LOW_UA))
 
 
 def baseline_peak(tau_bits):
