@@ -17,9 +17,10 @@ let can_scale_v_per_ua = (v(xreceiver.canp) - v(xreceiver.cann) - $can_start) / 
 print can_scale_v_per_ua
 alter itest dc = 0
 
-* raw time points, about 30 MB, where a 5 ps linearized record would be 70 MB
+* 10 ps record grid, because wrdata's digits can't tell apart the solver's steps near a breakpoint
 save outp outn xreceiver.canp xreceiver.cann vsupply#branch
-tran 5p 6005n 0 20p
+tran 10p 6005n 0 20p
+linearize
 let vout = v(outp) - v(outn)
 let vcan = v(xreceiver.canp) - v(xreceiver.cann)
 let isupply = i(vsupply)
