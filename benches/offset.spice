@@ -51,6 +51,22 @@ let steered_fraction = abs(drop_p - drop_n) / (drop_p + drop_n)
 print steered_fraction
 alter vopt dc = 0
 
+* OTA gain at the lit operating point, from a 0.5 uA step of Itest
+alter vopt dc = 99.5u
+op
+let can_step_first = v(canp) - v(cann)
+let sum_step_first = v(xcore.xintegrator.sump) - v(xcore.xintegrator.sumn)
+set can_step_first = "$&can_step_first"
+set sum_step_first = "$&sum_step_first"
+alter itest dc = 0.5u
+op
+let can_step = v(canp) - v(cann) - $can_step_first
+let sum_step = v(xcore.xintegrator.sump) - v(xcore.xintegrator.sumn) - $sum_step_first
+let ota_gain = abs(can_step / sum_step)
+print ota_gain
+alter itest dc = 0
+alter vopt dc = 0
+
 * open loop, gates held at the closed loop's common mode; two Newton steps on the TIA output
 alter rclosep = 1e12
 alter rclosen = 1e12

@@ -35,8 +35,9 @@ Vbreakp4 ICMI ICMO DC 0 AC 0
 Ibreakp4 0 ICMO DC 0 AC 0
 
 * offset loop hold
-* The TIA loops are measured with 1 F on the pair's gates. The offset loop, three decades slower, would otherwise
-* null their return ratio below about 10 MHz and hide the low-frequency value that the sign check reads.
+* The TIA loops are measured with 1 kF on the pair's gates. The offset loop, three decades slower, would otherwise
+* null their return ratio below about 10 MHz and hide the low-frequency value that the sign check reads. With the
+* integrator's OTA at a gain of 400, 1 F still left 11 to 14 deg at 1 Hz, too close to the check's 15 deg.
 Choldp CANP 0 1e-18
 Choldn CANN 0 1e-18
 
@@ -59,8 +60,8 @@ foreach light 0 99.5u
       set share = 1
     end
     if $lp <= 2
-      alter choldp 1
-      alter choldn 1
+      alter choldp 1e3
+      alter choldn 1e3
     else
       alter choldp 1e-18
       alter choldn 1e-18
