@@ -16,14 +16,14 @@ XM3 pgate shift casc VSS sky130_fd_pr__nfet_01v8 W=128 L=1 nf=16 ad=37.12 as=37.
 XR2 shift ngate VSS sky130_fd_pr__res_high_po W=1.41 L=70
 
 * PMOS mirror
-* low-Vt for headroom, short L for a fast start
-XM4 shift pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+* low-Vt for headroom, short L for a fast start, wide for 0.1 V over VDSAT at 41 uA (ss, 100 C, low poly)
+XM4 shift pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=4 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28
 * diode, VSG 0.72 V at tt
-XM5 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XM5 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=4 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28
 
 * output branch
 * 4x XM5, 100 uA at tt
-XM6 NBIAS pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=256 L=4 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56
+XM6 NBIAS pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=512 L=4 nf=64 ad=148.48 as=148.48 pd=1061.12 ps=1061.12
 * four 4 um tail units, 100 uA
 XM7 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * 4 pF bypass against VDD ripple

@@ -30,6 +30,11 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Dead start-up that still starts.** With the start-up device removed, the core at ss_hot with the 1 ms ramp starts
   on subthreshold leakage near VDD = 1.1 V, so that one run passes correctly. The other seven print the failing value.
 
+- **Supply sensitivity of 5.8 % with low poly.** At ss, 100 C and low poly the constant-gm core runs at 41 uA, and
+  the PMOS mirror (W = 64) kept only 0.04 V over VDSAT at 1.71 V, so the current moved 5.8 % between 1.71 V and
+  1.89 V and the start-up row failed at that crossing. The mirror went to W = 128 and the output branch to W = 512,
+  which gives 4.6 % there and a start-up of 0.85 us to 0.90 us.
+
 ## Limiter and driver
 
 - **Tails 5 % high.** The first tails used 8 um fingers against the 4 um of the bias unit device and drew 0.84 mA
@@ -43,6 +48,10 @@ ngspice on the kit's corners unless an entry says otherwise.
   buys only 20 mV at a cost of 0.6 GHz a stage. The TIA output common mode is held at 1.0 V or more instead.
 - **Gain at ff_cold.** The chain gives 34.4 dB there, because the low poly corner is not fully offset by the bias
   current at 0 C.
+
+- **Driver tail at 0.01 V over VDSAT with low poly.** With slow transistors at 100 C and low poly every tail carries
+  1.65 times its typical current, la3's output common mode falls and the driver's tail ran out of room. The driver
+  pair went from W = 16 to W = 24 for a lower VGS, which also raised the ss_hot bandwidth from 692 MHz to 709 MHz.
 
 ## TIA
 
@@ -100,6 +109,29 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Common-mode loop margin of 4 deg to 14 deg** once the loads were widened, because the pole at the loads' gates
   moved toward the crossover. 1 pF from CANP and CANN to VSS is now the dominant pole (64 deg to 74 deg).
 
+- **OTA gain of 19.** The 107 kohm common-mode sense resistors loaded the single-stage OTA, so 8 uA of steering left
+  about 9 mV at the limiter output, which the clipped limiter supplied by widening its ones (-0.035 UI of crossing
+  skew on the PRBS15 record at tt). A single stage could not reach 200 even unloaded: the lvt PMOS load gives gm/gds
+  near 35, the best long-channel pair about 170 at tt, and a cascode has no room beside the lit output at ss. The OTA
+  is now two stages with Miller compensation, and gains 384 to 502 over the 20 samples at every corner.
+- **Common-mode loop in phase.** In the first two-stage draft the common-mode loop acted on the first stage's
+  high-impedance loads. The outputs' common mode reached the summing nodes through the integrating capacitors, moved
+  the tail and came back in phase through the second stage (a margin of 430 deg, that is, positive feedback). The
+  first-stage loads now take their gates from the midpoint of their own drains, and the common-mode loop acts on the
+  second stage's sinks.
+- **TIA margin read 0 with the 1 F hold.** At 1 Hz the high-gain offset loop still turned the TIA's return ratio by
+  11 deg to 21 deg, against the sign check's 15 deg. The stability bench holds the pair's gates with 1 kF.
+- **A second loop when lit.** With 8 uA steered, a mismatch of the sense resistors turns the OTA's output
+  difference into common mode, and the unbalanced cancellation pair turns that back into a differential current.
+  At a gain of 1,000 and with W = 0.35 sense resistors it reached a loop gain of 0.8 on one ss_hot sample. The sense
+  resistors are W = 1.41, the output PMOS wide and at a low current density, and the gain about 450.
+- **Gain margin of 9 dB to 10 dB.** Above the OTA's crossover the arms fed straight through to the outputs. A 14 kohm
+  and 1 pF filter between the OTA and the pair's gates, outside the OTA's own loop, gives 14 dB or more and also
+  stops the Miller capacitors from carrying VDD ripple onto the pair's gates, which had doubled the loop drift of the
+  1.25 Gb/s eye at ff_cold.
+- **Output common mode 14 mV low.** Channel-length modulation in the current copies that feed the sinks. L = 2 copies
+  and L = 4 sinks bring it to 8 mV.
+
 ## Stability bench
 
 - **TIA differential margin read 0.** With the offset loop closed, the TIA's return ratio at its break is nulled
@@ -108,3 +140,32 @@ ngspice on the kit's corners unless an entry says otherwise.
   the hold.
 - **Hand runs at 1.71 V ran at 1.8 V.** The deck's default `.param vdd=1.8` overrode a wrapper's value placed before
   the include, because the last `.param` wins. Wrappers put their parameters after the include.
+
+## TIA layout
+
+- **Dummies counted by LVS.** A dummy that shared a drain column with its neighbour and had its gate on a rail was
+  still a device to netgen, which drops only dummies with gate, source and drain on one net. The input pair got
+  separate all-VSS dummy strips, and the load rows put VDD on their outer columns with dummies tied wholly to VDD.
+- **OUTP and OUTN 5.8 % apart.** The CMI trunk ran beside OUTP's trunk with nothing in the mirrored place beside
+  OUTN. A VSS shield trunk in that place brings the pair to 0.2 %.
+- **Gate straps colliding.** Single-finger strips put the poly contact at another height than multi-finger ones, so
+  straps placed from the contact clashed. Straps are placed from the diffusion edge.
+- **NBIAS shorted to VSS.** A dummy resistor's strap ran into the cancellation tail's gate strap. The strip moved.
+- **Top cell named after its path.** Magic's `save path/cell` names the cell after the path, so the GDS had no cell
+  `tia`. The script changes folder before it saves.
+- **Degeneration too long for the axis.** At L = 34 the degeneration resistors reached the cancellation tail strip,
+  which moved above the axis.
+
+## Measurement code
+
+- **Record refused as "time does not rise".** Without linearize, wrdata's digits can't tell apart the solver's tiny
+  steps beside a breakpoint, so time stamps repeat. The long records are linearized onto a 10 ps grid.
+- **Window scan too slow.** The power-up record has about 12,000 127-bit windows, and each looped over 800 sampling
+  phases. The eye now samples every phase in one interpolation, about 1 ms a window.
+- **Drift check voided ss_cold.** Holding 0.02 uA across 889 bits of the acquisition's skew window voided the run at
+  ss_cold (0.027 uA). The check uses the eye bench's rule, one pattern period.
+- **A true picoampere figure read as a unit slip.** The slow-ramp state error in uA is 1e-6 or less, which signoff
+  takes for a missing prefix, so the bench lists it in as_printed.
+- **Headroom of an extracted device read -1.2 V.** Magic may name either diffusion the source, so a device of the
+  extracted TIA conducted from its netlist drain and showed a negative vds. The margin is |vds| - VDSAT, and a
+  diode is recognised by its gate on whichever diffusion acts as the drain.
