@@ -24,9 +24,9 @@ let light_on_us = light_on_value*1e6
 print light_on_us
 set stop_time = $&stop_value
 
-* 20 ps bound and 10 ps record grid, as in the powerup bench
+* 40 ps bound and 10 ps record grid, as in the powerup bench
 save outp outn xreceiver.canp xreceiver.cann
-tran 10p $stop_time 0 20p
+tran 10p $stop_time 0 40p
 linearize
 let vout = v(outp) - v(outn)
 let vcan = v(xreceiver.canp) - v(xreceiver.cann)

@@ -32,7 +32,7 @@ def eye_diagram(corner, rate=1e9):
         axes.axhline(level, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title(f"1 Gb/s PRBS7, {corner}, schematic: width {found.width_ui():.3f} UI")
+    axes.set_title(f"1 Gb/s PRBS7, {corner}, TIA extracted: width {found.width_ui():.3f} UI")
     figure.tight_layout()
     figure.savefig(f"doc/eye_{corner}.png", dpi=90, metadata=STAMP)
 
@@ -46,7 +46,7 @@ def transimpedance():
     axes.set_ylim(60, 130)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("Zt (dBOhm)")
-    axes.set_title("Zt at OUTP - OUTN, loop closed, schematic")
+    axes.set_title("Zt at OUTP - OUTN, loop closed, TIA extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()

@@ -12,17 +12,18 @@ averaged over each bit and referred to the input.
 ## Record
 
 Made by `make eye-long` (`signoff sim runs/eye_long.toml eye_long --corner tt,ss_hot -j 2`), TIA extracted, the
-rest schematic, with the two-stage integrator OTA.
+rest schematic, on the design as committed with this file.
 
 | Corner | Eye width | Eye height | Crossing skew | Loop wander (p-p, at the input) | Supply current |
 |---|---|---|---|---|---|
-| tt | 0.795 UI | 594 mV | -0.026 UI | 0.83 uA | 6.50 mA |
-| ss_hot | 0.780 UI | 669 mV | -0.025 UI | 0.64 uA | 6.25 mA |
+| tt | 0.800 UI | 601 mV | -0.026 UI | 0.84 uA | 6.56 mA |
+| ss_hot | 0.785 UI | 678 mV | -0.025 UI | 0.64 uA | 6.31 mA |
 
 Both corners meet 0.6 UI and the project's 0.03 UI on the crossing skew. The CI eye on PRBS7 at the same corners
-reads 0.875 UI and about -0.004 UI, so the PRBS15 record is about 0.08 UI narrower. The loop follows the long runs
+reads 0.865 UI to 0.885 UI with a skew under 0.004 UI, so the PRBS15 record is about 0.08 UI narrower. The loop follows the long runs
 (its time constant under data is 1 us to 3 us in the acquire bench), and the baseline that moves with them shifts
 the crossings. The skew is the same wander seen in time.
 
 Before the integrator's OTA was raised from a gain of about 19 to above 380, the same run at tt (TIA schematic)
-read 0.800 UI with a crossing skew of -0.035 UI, which missed the 0.03 UI.
+read 0.800 UI with a crossing skew of -0.035 UI, which missed the 0.03 UI. Each run takes about 6 minutes of one
+core.
