@@ -32,7 +32,7 @@ def eye_diagram(corner, rate=1e9):
         axes.axhline(level, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title(f"1 Gb/s PRBS7, {corner}, TIA extracted: width {found.width_ui():.3f} UI")
+    axes.set_title(f"1 Gb/s PRBS7, {corner}, TIA extracted: {found.width_ui():.3f} UI")
     figure.tight_layout()
     figure.savefig(f"doc/eye_{corner}.png", dpi=90, metadata=STAMP)
 

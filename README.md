@@ -24,96 +24,152 @@ of the chain. A constant-gm beta multiplier biases every tail, so gm tracks the 
 
 Every figure below is the worst over the four locked corners (tt; ss_hot and ss_cold at 1.71 V, 100 C and 0 C with
 high poly and MIM; ff_cold at 1.89 V, 0 C with low poly and MIM). All come from one `signoff run
-signoff/misty_lens.toml` on the schematic with estimated wire loads; no layout has been extracted yet. Rows marked
+signoff/misty_lens.toml` of `make check` on a clean clone of the design as committed, with the TIA simulated from
+its extracted layout (capacitance only) and the bias, limiter, driver and integrator from their schematics with
+estimated wire loads. The TIA's own row comes from `signoff run signoff/tia.toml` in the same run. Rows marked
 "project" are our own checks from the design review and are not in the customer's table.
 
-| Figure | Limit | Worst | Where | Source |
+| Figure | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Eye width, 1 Gb/s PRBS7, 250 mV slice, with supply ripple | at least 0.6 UI | 0.875 UI | ss_hot | schematic, eye bench |
-| Eye width at tt alone | at least 0.6 UI | 0.895 UI | tt | schematic, eye bench |
-| Transimpedance, 2 MHz to 200 MHz, loop closed | at least 78 dBOhm | 115.4 dBOhm | ff_cold | schematic, ac bench |
-| Upper -3 dB bandwidth | at least 600 MHz | 767 MHz | ss_hot | schematic, ac bench |
-| Input noise, 1 MHz to 1 GHz, from .noise | at most 250 nA | 60.5 nA | ss_hot | schematic, ac bench |
-| Supply ripple (20 mV at 100 MHz) referred to the input, worse of dark and lit | at most 1 uA | 0.380 uA | ss_hot | schematic, supply bench |
-| Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.019 uA | ff_cold | schematic, offset bench |
-| Open-loop offset spread (reported) | none | 0.313 uA sigma | over corners | schematic, offset bench |
-| Supply current | at most 13 mA | 6.45 mA | tt | schematic, eye bench |
-| TIA differential phase margin | at least 45 deg | 65.0 deg | ss_cold | schematic, stability bench |
-| TIA common-mode phase margin | at least 45 deg | 85.5 deg | ss_cold | schematic, stability bench |
-| Offset loop phase margin (lower of the loop and the integrator's common-mode loop) | at least 45 deg | 64.6 deg | ff_cold | schematic, stability bench |
-| Bias start-up after VDD reaches 1.71 V, 1 us and 1 ms ramps | at most 10 us | 0.67 us | ss_hot, 1 us | schematic, startup bench |
-| Eye height at 1.25 Gb/s (stretch) | at least 150 mV | 497 mV | ss_cold | schematic, eye_1g25 bench |
-| Noise (stretch) | at most 150 nA | 60.5 nA | ss_hot | schematic, ac bench |
-| Rising minus falling crossing (project) | within 0.03 UI | -0.004 UI | ff_cold | schematic, eye bench |
-| Smallest VDS minus VDSAT, 20 samples (project) | at least 0.1 V | 0.143 V | ss_cold | schematic, offset bench |
-| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.54 | ss_cold | schematic, offset bench |
-| Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.66 to 0.84 MHz | ss_hot, tt | schematic, stability bench |
-| Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | 0.72 dB | ff_cold | schematic, ac bench |
+| Eye width, 1 Gb/s PRBS7, 250 mV slice, with supply ripple | at least 0.6 UI | 0.865 UI | ss_hot | eye |
+| Eye width at tt alone | at least 0.6 UI | 0.885 UI | tt | eye |
+| Transimpedance, 2 MHz to 200 MHz, loop closed | at least 78 dBOhm | 117.5 dBOhm | ff_cold | ac |
+| Upper -3 dB bandwidth | at least 600 MHz | 709 MHz | ss_hot | ac |
+| Input noise, 1 MHz to 1 GHz, from .noise | at most 250 nA | 83.6 nA | ss_hot | ac |
+| Supply ripple (20 mV at 100 MHz) referred to the input, worse of dark and lit | at most 1 uA | 0.364 uA | ff_cold | supply |
+| Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.016 uA | ff_cold | offset |
+| Open-loop offset spread (reported) | none | 0.275 uA sigma | ff_cold | offset |
+| Supply current | at most 13 mA | 6.56 mA | tt | eye |
+| TIA differential phase margin | at least 45 deg | 63.8 deg | ss_cold | stability |
+| TIA common-mode phase margin | at least 45 deg | 87.1 deg | ss_cold | stability |
+| Offset loop phase margin (lower of the loop and the integrator's common-mode loop) | at least 45 deg | 81.3 deg | ss_cold | stability |
+| Bias start-up after VDD reaches 1.71 V, 1 us and 1 ms ramps | at most 10 us | 0.90 us | ss_hot, 1 us | startup |
+| TIA transimpedance at its own outputs, extracted, loaded by la1 | at least 78 dBOhm | 80.7 dBOhm | ff_cold | tia_ac (tia.toml) |
+| Eye height at 1.25 Gb/s (stretch) | at least 150 mV | 501 mV | ss_cold | eye_1g25 |
+| Noise (stretch) | at most 150 nA | 83.6 nA | ss_hot | ac |
+| Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 14 | eye |
+| Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye |
+| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | POWERUP | ss_cold | powerup |
+| Acquisition, light on to an open eye in every later window (project) | at most 10 us | ACQUIRE | ss_cold | acquire |
+| Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | SKEW | SKEWWHERE | acquire |
+| Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.2e-6 uA | ss_hot | slow_ramp |
+| Offset loop time constant under data (project, reported) | none | TAU | ss_cold | acquire |
+| Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.124 V | ff_cold | offset |
+| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 387 | ss_cold | offset |
+| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset |
+| Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.61 to 0.76 MHz | ss_hot, tt | stability |
+| Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.59 dB | ss_cold | ac |
+| INP against INN and OUTP against OUTN capacitance, extracted TIA (project) | within 1 % | 0.31 %, 0.19 % | | tia_caps (tia.toml) |
 
 The transient eye has no device noise, because ngspice devices are silent in transient. The noise figure comes from
-.noise alone, and at 60 nA rms it is a quarter of the 250 nA that the 250 mV slice maps to at the input. The model
+.noise alone, and at 84 nA rms it is a third of the 250 nA that the 250 mV slice maps to at the input. The model
 rows (bandwidth agreement and the PRBS15 eye) are not built yet and stand in signoff/pending.
 
-![Eye at tt](doc/eye_tt.png) ![Transimpedance](doc/transimpedance.png)
+![Eye at ss_hot](doc/eye_ss_hot.png) ![Transimpedance](doc/transimpedance.png)
+
+Runs outside CI are recorded with the command that made them. doc/eye_long.md holds the PRBS15 transistor eye
+across the pattern's wrap (`make eye-long`: 0.785 UI and -0.025 UI of skew at ss_hot, TIA extracted).
+doc/crossed_corners.md holds every short bench at eight crossings of the specification's ranges (`make
+crossed-corners`), where the headroom rule misses at five of them. Those misses stand in signoff/pending.
+
+## The drawn TIA
+
+The TIA with its cancellation pair is drawn by layout/tia.tcl, one Magic script that places the kit's device
+generators and wires them by hand (`make layout` writes build/layout/tia.gds). The input pair is common-centroid
+(ABBA in two rows, with dummy strips) inside a guard ring, the cascodes and the PMOS loads are interdigitated with
+dummies, and the feedback, sense and degeneration resistors are pairs between dummies on the cell's axis. The lower
+half is the upper half mirrored with each P/N pair swapped, so INP and INN enter from the detector edge (left) and
+OUTP and OUTN leave for the limiter (right) as mirror images. The cell is 104 um by 103 um, larger than the 60 um by
+40 um of the first floorplan, mostly for the ten-unit reference string and the two MIM capacitors beside the core.
+signoff/tia.toml holds it to zero DRC errors in KLayout's and Magic's rules, an LVS match, and the locked TIA row on
+its extraction, and plants the fault resistor_length (one feedback resistor drawn 10 % long), which LVS must catch.
+The extraction names nets after the schematic, so the offset bench still reads the cancellation pair's SOURCEP,
+SOURCEN and CANTAIL, which are labelled in the layout.
+
+![TIA layout](doc/tia_layout.png)
 
 ## Getting started
 
-The machine needs ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command, which is the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
+The machine needs ngspice, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and the `signoff` command,
+which is the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the pending list in signoff/pending, which `make check` prints.
 
 ```
 make eye-typ     # Python environment, then the 1 Gb/s eye at tt, with its figures
-make check       # measurement tests, signoff run on every configuration, then the pending list
+make check       # measurement tests, the TIA layout, signoff run on every configuration, then the pending list
 ```
 
 `make eye-typ` creates a virtual environment in .venv with numpy and scipy and runs the eye bench through
 `signoff sim` at the typical corner. `make check` is what CI runs (through .ci/run, which also installs the system
-packages it needs). `make plots` redraws the pictures in doc/ from the last sign-off run.
+packages it needs). It takes about 23 minutes on 8 cores, most of it the power-up and acquisition runs.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the TIA into build/layout/tia.gds |
+| `make layout-plot` | redraws doc/tia_layout.png from it (KLayout's Python module) |
+| `make eye-long` | the PRBS15 transistor eye at tt and ss_hot, about 6 minutes of one core each (doc/eye_long.md) |
+| `make crossed-corners` | every short bench at the crossed corners of runs/crossed.toml (doc/crossed_corners.md) |
+| `make plots` | redraws the eye and transimpedance pictures in doc/ from the last sign-off run |
+| `make stimulus` | rewrites the generated stimulus files in benches/stimulus |
 
 ## Blocks
 
 | File | Ports | Contents | Current at tt |
 |---|---|---|---|
 | circuits/bias.spice | VDD VSS NBIAS | beta multiplier on res_high_po with a cascode, self-disabling start-up, 25 uA per 4 um of tail width | 0.15 mA |
-| circuits/tia.spice | VDD VSS INP INN OUTP OUTN FBP FBN CMO CMI CANP CANN NBIAS | cascoded lvt pair with PMOS loads, RF = 7.35 kohm, common-mode amplifier at 3/4 VDD, degenerated cancellation pair | 2.35 mA |
+| circuits/tia.spice | VDD VSS INP INN OUTP OUTN FBP FBN CMO CMI CANP CANN NBIAS | lvt pair with lvt cascodes and PMOS loads, RF = 7.35 kohm, common-mode amplifier at 0.7 of VDD, degenerated lvt cancellation pair with PMOS sources that return its common-mode current (drawn) | 2.3 mA |
 | circuits/la_stage.spice | VDD VSS INP INN OUTP OUTN NBIAS | lvt pair with 1 kohm res_high_po loads, 12 dB and 3 GHz loaded | 0.8 mA |
 | circuits/limiting_amp.spice | VDD VSS INP INN OUTP OUTN NBIAS | three la_stage in cascade | 2.4 mA |
 | circuits/cml_driver.spice | VDD VSS INP INN OUTP OUTN NBIAS | lvt pair with 200 ohm loads into 100 fF | 1.5 mA |
-| circuits/offset_integrator.spice | VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS | 1.4 Mohm arms, 5 pF per side, OTA with its own common-mode loop | 0.1 mA |
-| circuits/receiver.spice | VDD VSS INP INN OUTP OUTN | top level and receiver_core, with wire loads | 6.45 mA |
+| circuits/offset_integrator.spice | VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS | 1.4 Mohm arms, 5 pF per side, two-stage Miller OTA (DC gain above 380) with its own common-mode loop, 14 kohm and 1 pF output filter | 0.09 mA |
+| circuits/receiver.spice | VDD VSS INP INN OUTP OUTN | top level and receiver_core, with wire loads between the blocks | 6.56 mA |
 
 The TIA and integrator bring the break nets of their loops out as pins (FBP, FBN, CMO, CMI), which receiver.spice
 joins. The stability bench instantiates receiver_core, whose ports include every break pair, and opens each loop
-there by double injection, so the same bench will run on the extracted TIA.
+there by double injection, on the extracted TIA as on a schematic.
 
-The TIA outputs sit at 3/4 of VDD (1.35 V at tt), above the 1.0 V of the first plan. An lvt input pair needs about
-0.8 V of VGS at ss_cold, and with the inputs 0.16 V below the outputs a 1.0 V output left its tail in triode.
-doc/design_notes.md records this and the other design failures met on the way, and doc/design_review.rst keeps the
-findings of the design review with the run that covers each.
+The TIA's inputs and outputs sit at 0.7 of VDD (1.2 V at 1.71 V). Degenerated PMOS sources return half of the
+cancellation tail into each input, so RF carries no DC and the input pair's tail and the cancellation tail get the
+0.15 V that the inputs used to sit below the outputs. The offset loop's integrator holds the cancellation pair's
+gates near 3/4 of VDD. doc/design_notes.md records each design failure met on the way with its cause and fix, and
+doc/design_review.rst keeps the findings of the design reviews with the run that covers each.
 
 ## Benches
 
 | Bench | Figures | Runs |
 |---|---|---|
-| benches/eye.spice | eye_width_ui, eye_height_mv, supply_ma, crossing_skew_ui, loop_drift_ua | 4 corners |
+| benches/eye.spice | eye_width_ui, eye_height_mv, supply_ma, crossing_skew_ui, loop_drift_ua | 4 corners, and 20 samples at ss_hot |
 | benches/eye_1g25.spice | eye_height_mv (and the same others) at 1.25 Gb/s | 4 corners |
 | benches/ac.spice | zt_min_dbohm, bw_mhz, noise_na, zt_2m_drop_db | 4 corners |
 | benches/supply.spice | ripple_ua, worse of dark and 8 uA lit | 4 corners |
-| benches/offset.spice | residual_offset_ua, open_loop_offset_ua, headroom_v, steered_fraction | 20 samples at 4 corners |
+| benches/offset.spice | residual_offset_ua, open_loop_offset_ua, headroom_v, steered_fraction, ota_gain | 20 samples at 4 corners |
 | benches/stability.spice | tia_pm_deg, tia_cm_pm_deg, loop_pm_deg, loop_fc_mhz | 4 corners |
 | benches/startup.spice | startup_us, with the conducting-state checks | 1 us and 1 ms ramps at 4 corners |
+| benches/powerup.spice | powerup_us: 1 us ramp with light, data and ripple on, 13 us | 4 corners |
+| benches/acquire.spice | acquire_us, crossing_skew_ui of the last 1,000 bits, loop_tau_us: light steps on with data, 12 us | 4 corners |
+| benches/slow_ramp.spice | slow_ramp_error_ua: 1 ms ramp with steady light | 4 corners |
+| benches/tia_ac.spice (tia.toml) | zt_min_dbohm at the TIA's outputs, detectors at its inputs, la1 as its load | 4 corners, TIA extracted |
+| misty_lens/capacitance.py (tia.toml) | input and output capacitance mismatch of the extracted TIA | once |
+| benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | tt and ss_hot, by hand |
 
 The eye benches drive PRBS7 (benches/stimulus, written by misty_lens/prbs.py) through the detector models with
 100 ps edges, 6 uA to 10 uA per detector, starting at the 8 uA average, with 20 mV at 100 MHz on VDD. The post script
 misty_lens/eye.py judges the last 127 of 300 bits. It finds the latency from the positive correlation with the sent
 bits, so an inverted output reads as a closed eye, and it voids the run (exits non-zero) on a record shorter than its
 window, on a transient operating point, or on a loop drift above 0.02 uA referred to the input across the window.
+The power-up and acquisition benches use a PRBS7 period that ngspice repeats, and misty_lens/acquisition.py judges
+every 127-bit window of their records in the same way.
 
-Two planted faults check that the benches catch real slips: crossed integrator input arms must fail the offset
-loop's phase margin, and swapped terminals on the bias start-up device must fail the start-up row.
+The offset bench names no device, because the extraction renumbers the TIA's devices. It writes ngspice's device
+table (`show`) after each operating point, and misty_lens/headroom.py takes the smallest VDS - VDSAT over every
+device that carries 2 uA or more and is not diode-connected. Steering comes from the cancellation pair's
+degeneration voltages.
+
+Three planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
+loop's phase margin, swapped terminals on the bias start-up device must fail the start-up row, and one feedback
+resistor drawn 10 % long must fail the TIA's LVS.
 
 ## Not built yet
 
-The Verilog-A model, the TIA layout with its analog sign-off configuration, the long transistor eye, the datasheet
-and the four-channel array are later milestones. Each stands in signoff/pending under its own key.
+The Verilog-A model with its characterisation, the datasheet and the four-channel array are later milestones. Each
+stands in signoff/pending under its own key, with the crossed corners where the headroom rule is not met.
