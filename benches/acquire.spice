@@ -24,7 +24,8 @@ let light_on_us = light_on_value*1e6
 print light_on_us
 set stop_time = $&stop_value
 
-* 40 ps bound and 10 ps record grid, as in the powerup bench
+* A 40 ps bound, twice the eye bench's, halves the run with the TIA extracted. At tt it gave the same figures
+* within 0.02 us and 0.0003 UI as 20 ps. The record is on a 10 ps grid, as in the powerup bench.
 save outp outn xreceiver.canp xreceiver.cann
 tran 10p $stop_time 0 40p
 linearize

@@ -20,11 +20,11 @@ let light_on_us = light_on_value*1e6
 print supply_1v71_us light_on_us
 set stop_time = $&stop_value
 
-* A 40 ps bound, twice the eye bench's, halves the run with the TIA extracted. At tt the acquire bench gave
-* the same figures within 0.02 us and 0.0003 UI as with 20 ps. The record is written on a 10 ps grid, because the
-* solver's own points near a breakpoint are closer than wrdata's digits can tell apart.
+* The 20 ps bound matches the eye bench. With 40 ps, as in the acquire bench, the solver gave up on the supply
+* source during the ramp. The record is written on a 10 ps grid, because the solver's own points near a
+* breakpoint are closer than wrdata's digits can tell apart.
 save outp outn xreceiver.canp xreceiver.cann
-tran 10p $stop_time 0 40p
+tran 10p $stop_time 0 20p
 linearize
 let vout = v(outp) - v(outn)
 let vcan = v(xreceiver.canp) - v(xreceiver.cann)

@@ -169,3 +169,7 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Headroom of an extracted device read -1.2 V.** Magic may name either diffusion the source, so a device of the
   extracted TIA conducted from its netlist drain and showed a negative vds. The margin is |vds| - VDSAT, and a
   diode is recognised by its gate on whichever diffusion acts as the drain.
+- **Power-up run stopped on "timestep too small".** With the TIA extracted the long runs took about 16 minutes of one
+  core at a 20 ps step bound. 40 ps halved the acquire bench with the same figures within 0.07 us and 0.0003 UI at
+  every corner, but in the power-up bench the solver gave up on the supply source during the ramp at every corner.
+  The power-up bench keeps 20 ps.
