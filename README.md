@@ -49,11 +49,11 @@ estimated wire loads. The TIA's own row comes from `signoff run signoff/tia.toml
 | Noise (stretch) | at most 150 nA | 83.6 nA | ss_hot | ac |
 | Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 14 | eye |
 | Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye |
-| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | POWERUP | ss_cold | powerup |
-| Acquisition, light on to an open eye in every later window (project) | at most 10 us | ACQUIRE | ss_cold | acquire |
-| Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | SKEW | SKEWWHERE | acquire |
+| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.79 us | ss_cold | powerup |
+| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.39 us | ss_cold | acquire |
+| Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | 0.011 UI | tt | acquire |
 | Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.2e-6 uA | ss_hot | slow_ramp |
-| Offset loop time constant under data (project, reported) | none | TAU | ss_cold | acquire |
+| Offset loop time constant under data (project, reported) | none | 0.68 us to 3.52 us | ff_cold, ss_cold | acquire |
 | Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.124 V | ff_cold | offset |
 | Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 387 | ss_cold | offset |
 | Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset |
@@ -101,7 +101,8 @@ make check       # measurement tests, the TIA layout, signoff run on every confi
 
 `make eye-typ` creates a virtual environment in .venv with numpy and scipy and runs the eye bench through
 `signoff sim` at the typical corner. `make check` is what CI runs (through .ci/run, which also installs the system
-packages it needs). It takes about 23 minutes on 8 cores, most of it the power-up and acquisition runs.
+packages it needs). It takes about 20 minutes on 8 cores, most of it the power-up and acquisition runs, which take
+up to 18 minutes of one core each with the TIA extracted.
 
 | Target | What it does |
 |---|---|
