@@ -53,7 +53,7 @@ with margin.
 
 Three attempts on the TIA's stack are recorded in doc/design_notes.md (cascodes lvt at 36 um, lvt at 18 um with
 wider loads and input sources, lvt at 24 um), and the 18 um cascodes gave the best spread. The failing crossings
-stand in signoff/pending under crossed_headroom_low_poly and crossed_headroom_hot. The locked corners keep 0.11 V or
+stand in signoff/pending under crossed_headroom_low_poly and crossed_headroom_hot. The locked corners keep 0.12 V or
 more.
 
 ## Passing crossings worth a note

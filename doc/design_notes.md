@@ -80,7 +80,7 @@ ngspice on the kit's corners unless an entry says otherwise.
   cancellation tail into each input, so RF carries no DC, and the common-mode reference went from 3/4 to 0.7 of VDD,
   which gives the loads their margin back. The cancellation pair became nfet_01v8_lvt at W = 8 for a lower VGS. The
   offset bench now reads VDS - VDSAT of every conducting device from ngspice's device table, and the TIA's smallest
-  margin over the 20 samples is 0.134 V at ss_hot.
+  margin over the 20 samples was then 0.134 V at ss_hot.
 - **Input sources in triode.** The first input sources (W = 4, L = 2) needed 1.1 V of VSG at ss_hot and sat at
   VDSAT = 0.58 V, so they delivered 19 uA of the 22 uA and left 20 mV of common-mode error. W = 32, L = 1 with 0.12 V
   across each degeneration resistor keeps them 0.12 V or more over VDSAT.
