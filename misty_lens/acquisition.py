@@ -3,13 +3,12 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit
 
 from misty_lens import prbs
-from misty_lens.eye import DRIFT_LIMIT_UA, Eye, RecordError, drift_ua, logged_value, read_columns
+from misty_lens.eye import DRIFT_LIMIT_UA, Eye, RecordError, drift_ua, logged_value, print_figures, read_run
 
 ORDER = 7
 WINDOW_BITS = (1 << ORDER) - 1
@@ -20,18 +19,6 @@ FIT_FROM = 0.9  # share of the loop state's change made before its fitted part
 FIT_SPAN = 2  # time constants that the record must hold after the fitted part begins
 FIT_SPREAD = 0.1  # largest standard error of the time constant, relative
 FIT_MISFIT = 0.02  # largest rms misfit, as a share of the loop state's whole change
-
-
-def read_run(folder, record, names):
-    """The log text and the named columns of one run folder, refusing a transient operating point."""
-    folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise RecordError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    if "Transient op" in text:
-        raise RecordError("the operating point converged only as a transient one, so the loop may not be settled")
-    return text, read_columns(folder / record, ["time", *names])
 
 
 def last_bit(time, rate, start):
@@ -175,19 +162,12 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, default=1e9, help="bit rate, b/s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
-    try:
-        if arguments.bench == "powerup":
-            figures = powerup(arguments.folder, arguments.rate)
-        elif arguments.bench == "acquire":
-            figures = acquire(arguments.folder, arguments.rate)
-        else:
-            figures = slow_ramp(arguments.folder)
-    except RecordError as error:
-        print(f"{arguments.bench} figures void: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    benches = {
+        "powerup": lambda: powerup(arguments.folder, arguments.rate),
+        "acquire": lambda: acquire(arguments.folder, arguments.rate),
+        "slow-ramp": lambda: slow_ramp(arguments.folder),
+    }
+    return print_figures(arguments.bench, benches[arguments.bench])
 
 
 if __name__ == "__main__":

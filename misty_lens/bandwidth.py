@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from misty_lens.eye import RecordError, read_columns
+from misty_lens.eye import RecordError, print_figures, read_columns
 
 REFERENCE_HZ = 20e6
 BAND_HZ = (2e6, 200e6)
@@ -60,14 +60,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Judge the transimpedance record of the ac bench (its post script).")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     folder = Path(parser.parse_args(argv).folder)
-    try:
-        figures = judge(folder / "zt.dat")
-    except RecordError as error:
-        print(f"ac figures void: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("ac", lambda: judge(folder / "zt.dat"))
 
 
 if __name__ == "__main__":

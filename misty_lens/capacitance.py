@@ -7,7 +7,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from misty_lens.eye import RecordError
+from misty_lens.eye import RecordError, print_figures
 
 PAIRS = {"input_cap_mismatch_pct": ("INP", "INN"), "output_cap_mismatch_pct": ("OUTP", "OUTN")}
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -51,17 +51,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the capacitance mismatch of INP/INN and OUTP/OUTN.")
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
     arguments = parser.parse_args(argv)
-    try:
+
+    def figures():
         if not arguments.netlist or not Path(arguments.netlist).is_file():
             raise RecordError(f"netlist {arguments.netlist!r} is missing")
         totals = net_totals(Path(arguments.netlist).read_text(errors="replace"))
-        figures = {name: mismatch_pct(totals, *pair) for name, pair in PAIRS.items()}
-    except RecordError as error:
-        print(f"capacitance figures void: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+        return {name: mismatch_pct(totals, *pair) for name, pair in PAIRS.items()}
+
+    return print_figures("capacitance", figures)
 
 
 if __name__ == "__main__":

@@ -158,6 +158,18 @@ def wander_ua(time, state_v, scale_v_per_ua, rate, start, judged):
     return float((means.max() - means.min()) / abs(scale_v_per_ua))
 
 
+def print_figures(label, compute):
+    """Print compute()'s figures as name = value, or say why they are void; the exit code for a post script."""
+    try:
+        figures = compute()
+    except RecordError as error:
+        print(f"{label} figures void: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def logged_value(log_text, name):
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log_text)
     if not found:
@@ -168,8 +180,8 @@ def logged_value(log_text, name):
         raise RecordError(f"the log's {name} is {found[-1]!r}, not a number") from None
 
 
-def judge(folder, rate, order=7):
-    """The figures of one eye run, from its folder. Raises RecordError where the run can't carry them."""
+def read_run(folder, record, names):
+    """The log text and the named columns of one run folder, refusing a transient operating point."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
@@ -177,7 +189,12 @@ def judge(folder, rate, order=7):
     text = log.read_text(errors="replace")
     if "Transient op" in text:
         raise RecordError("the operating point converged only as a transient one, so the loop may not be settled")
-    record = read_columns(folder / "eye.dat", ["time", "vout", "vcan", "isupply"])
+    return text, read_columns(folder / record, ["time", *names])
+
+
+def judge(folder, rate, order=7):
+    """The figures of one eye run, from its folder. Raises RecordError where the run can't carry them."""
+    text, record = read_run(folder, "eye.dat", ["vout", "vcan", "isupply"])
     time = record["time"]
     bits = prbs.sent_bits(order)
     judged = prbs.window(order=order)
@@ -210,14 +227,7 @@ def main(argv=None):
     parser.add_argument("--order", type=int, default=7, choices=sorted(prbs.TAPS), help="PRBS order of the stimulus")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
-    try:
-        figures = judge(arguments.folder, arguments.rate, arguments.order)
-    except RecordError as error:
-        print(f"eye figures void: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("eye", lambda: judge(arguments.folder, arguments.rate, arguments.order))
 
 
 if __name__ == "__main__":

@@ -32,9 +32,9 @@ def test_prints_figures(tmp_path, capsys):
     path = tmp_path / "tia.spice"
     path.write_text(NETLIST.format(outp="21f"))
     assert capacitance.main([str(path)]) == 0
-    out = capsys.readouterr().out
-    assert "input_cap_mismatch_pct = 0.9479" in out
-    assert "output_cap_mismatch_pct = 4.878" in out
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["input_cap_mismatch_pct"]) == pytest.approx(0.9479, abs=1e-4)
+    assert float(printed["output_cap_mismatch_pct"]) == pytest.approx(4.878, abs=1e-3)
 
 
 def test_missing_netlist_fails(tmp_path):
