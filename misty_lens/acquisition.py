@@ -8,7 +8,8 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 from misty_lens import prbs
-from misty_lens.eye import DRIFT_LIMIT_UA, Eye, RecordError, drift_ua, logged_value, print_figures, read_run
+from misty_lens.eye import DRIFT_LIMIT_UA, Eye, drift_ua
+from misty_lens.records import RecordError, logged_value, print_figures, read_run
 
 ORDER = 7
 WINDOW_BITS = (1 << ORDER) - 1

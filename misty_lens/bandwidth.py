@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from misty_lens.eye import RecordError, print_figures, read_columns
+from misty_lens.records import RecordError, print_figures, read_columns
 
 REFERENCE_HZ = 20e6
 BAND_HZ = (2e6, 200e6)

@@ -7,7 +7,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from misty_lens.eye import RecordError, print_figures
+from misty_lens.records import RecordError, print_figures
 
 PAIRS = {"input_cap_mismatch_pct": ("INP", "INN"), "output_cap_mismatch_pct": ("OUTP", "OUTN")}
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

@@ -3,52 +3,17 @@
 import argparse
 import math
 import os
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from misty_lens import prbs
+from misty_lens.records import RecordError, logged_value, print_figures, read_run
 
 SLICE_V = 0.125  # half of the 250 mV eye
 PHASES = 200  # sampling phases per unit interval
 EDGE_UI = 3  # unit intervals averaged at each end of the window for the drift
 DRIFT_LIMIT_UA = 0.02
-
-
-class RecordError(Exception):
-    """The record can't carry a figure: missing, garbled, too short, or unsettled."""
-
-
-def read_columns(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = path.read_text(errors="replace").split("\n")
-    header = lines[0].split()
-    if not header or any(name not in header for name in names):
-        raise RecordError(f"{path}: header {' '.join(header[:8])!r} lacks one of {', '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a row of numbers") from None
-        if len(row) != len(header):
-            raise RecordError(f"{path}:{number}: {len(row)} columns, the header has {len(header)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise RecordError(f"{path} holds no record")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path} holds a value that is not a number")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not rise")
-    return {name: data[:, header.index(name)] for name in names}
 
 
 class Eye:
@@ -156,40 +121,6 @@ def wander_ua(time, state_v, scale_v_per_ua, rate, start, judged):
     area = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (state_v[1:] + state_v[:-1]))])
     means = np.diff(np.interp(edges, time, area)) / unit
     return float((means.max() - means.min()) / abs(scale_v_per_ua))
-
-
-def print_figures(label, compute):
-    """Print compute()'s figures as name = value, or say why they are void; the exit code for a post script."""
-    try:
-        figures = compute()
-    except RecordError as error:
-        print(f"{label} figures void: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-def logged_value(log_text, name):
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log_text)
-    if not found:
-        raise RecordError(f"the log prints no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise RecordError(f"the log's {name} is {found[-1]!r}, not a number") from None
-
-
-def read_run(folder, record, names):
-    """The log text and the named columns of one run folder, refusing a transient operating point."""
-    folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise RecordError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    if "Transient op" in text:
-        raise RecordError("the operating point converged only as a transient one, so the loop may not be settled")
-    return text, read_columns(folder / record, ["time", *names])
 
 
 def judge(folder, rate, order=7):

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from misty_lens.eye import RecordError, logged_value
+from misty_lens.records import RecordError, logged_value
 
 
 def worst(values, higher_is_worse=True):

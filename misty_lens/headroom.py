@@ -13,7 +13,7 @@ import os
 import sys
 from pathlib import Path
 
-from misty_lens.eye import RecordError
+from misty_lens.records import RecordError
 
 # The bias start-up's detector device rests in triode by design and its switch is off, and a layout's dummies
 # carry no current. Every other device carries 10 uA or more.

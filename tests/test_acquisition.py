@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from misty_lens import acquisition
-from misty_lens.eye import RecordError
+from misty_lens.records import RecordError
 from synthetic import long_record, settling_state, write_run
 
 RATE = 1e9

@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from misty_lens import bandwidth, figures
-from misty_lens.eye import RecordError
+from misty_lens.records import RecordError
 
 
 def two_pole(frequency, first, second, gain=1e5):

@@ -1,7 +1,7 @@
 import pytest
 
 from misty_lens import capacitance
-from misty_lens.eye import RecordError
+from misty_lens.records import RecordError
 
 NETLIST = """* tia, extracted
 .subckt tia VDD VSS INP INN OUTP OUTN

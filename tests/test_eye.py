@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from misty_lens import eye, prbs
+from misty_lens import eye, prbs, records
 from synthetic import eye_record, write_eye_folder
 
 RATE = 1e9
@@ -40,15 +40,15 @@ def test_crossing_skew_sign():
 
 def test_truncated_record_fails():
     short = eye_record(RATE, 0.25, 0.5, latency=0.5e-9, stop=250e-9)
-    with pytest.raises(eye.RecordError, match="short of its window"):
+    with pytest.raises(records.RecordError, match="short of its window"):
         judged_eye(short)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(eye.RecordError, match="missing"):
-        eye.read_columns(tmp_path / "eye.dat", ["time", "vout"])
-    with pytest.raises(eye.RecordError, match="not a row of numbers"):
-        eye.read_columns(CASES / "garbled_eye.dat", ["time", "vout", "vcan", "isupply"])
+    with pytest.raises(records.RecordError, match="missing"):
+        records.read_columns(tmp_path / "eye.dat", ["time", "vout"])
+    with pytest.raises(records.RecordError, match="not a row of numbers"):
+        records.read_columns(CASES / "garbled_eye.dat", ["time", "vout", "vcan", "isupply"])
     (tmp_path / "run.log").write_text("can_scale_v_per_ua = 0.05\n")
     (tmp_path / "eye.dat").write_text((CASES / "garbled_eye.dat").read_text())
     assert eye.main(["--rate", "1e9", "--folder", str(tmp_path)]) == 1
@@ -65,21 +65,21 @@ def test_whole_run_folder(tmp_path, capsys):
 def test_drifting_loop_state_voids(tmp_path):
     # 5 mV over the record at 50 mV/uA is about 0.04 uA across the window
     write_eye_folder(tmp_path, RATE, eye_record(RATE, 0.25, 0.5, latency=1.1e-9), drift_v=5e-3)
-    with pytest.raises(eye.RecordError, match="drifts"):
+    with pytest.raises(records.RecordError, match="drifts"):
         eye.judge(tmp_path, RATE)
     assert eye.main(["--rate", "1e9", "--folder", str(tmp_path)]) == 1
 
 
 def test_transient_operating_point_voids(tmp_path):
     write_eye_folder(tmp_path, RATE, eye_record(RATE, 0.25, 0.5, latency=1.1e-9), log_extra="Note: Transient op started\n")
-    with pytest.raises(eye.RecordError, match="transient"):
+    with pytest.raises(records.RecordError, match="transient"):
         eye.judge(tmp_path, RATE)
 
 
 def test_missing_scale_voids(tmp_path):
     write_eye_folder(tmp_path, RATE, eye_record(RATE, 0.25, 0.5, latency=1.1e-9))
     (tmp_path / "run.log").write_text("nothing here\n")
-    with pytest.raises(eye.RecordError, match="prints no"):
+    with pytest.raises(records.RecordError, match="prints no"):
         eye.judge(tmp_path, RATE)
 
 
@@ -90,5 +90,5 @@ def test_wander_of_a_known_ramp():
     state = 0.3 + 0.01 * np.clip((time - 101e-9) / 200e-9, 0, 1)
     assert eye.wander_ua(time, state, 0.05, RATE, 1e-9, judged) == pytest.approx(0.199, abs=0.002)
     assert eye.wander_ua(time, state[::-1], -0.05, RATE, 1e-9, judged) == pytest.approx(0.199, abs=0.002)
-    with pytest.raises(eye.RecordError, match="does not cover"):
+    with pytest.raises(records.RecordError, match="does not cover"):
         eye.wander_ua(time[time < 250e-9], state[time < 250e-9], 0.05, RATE, 1e-9, judged)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from misty_lens import headroom
-from misty_lens.eye import RecordError
+from misty_lens.records import RecordError
 
 CASES = Path(__file__).parent / "cases"
 
