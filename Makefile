@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSED := ss_fast_supply,ff_slow_supply,sf_hot,sf_cold,fs_hot,fs_cold,ss_low_passives,ff_high_passives
 
-.PHONY: all setup eye-typ eye-long crossed-corners test check layout layout-plot stimulus plots clean
+.PHONY: all setup eye-typ eye-long crossed-corners test check layout layout-plot stimulus plots datasheet model-typ clean
 
 all: eye-typ
 
@@ -23,10 +23,15 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
 eye-typ: setup
 	signoff sim signoff/misty_lens.toml eye --corner tt
+
+# the model bench alone at tt: the blocks' parameters, then the model's AC, PRBS15 and acquisition runs
+model-typ: setup layout
+	signoff sim signoff/misty_lens.toml model --corner tt
 
 # PRBS15 across the period's wrap, about 6 minutes of one core per corner; recorded in doc/eye_long.md
 eye-long: setup
@@ -67,6 +72,10 @@ stimulus: setup
 plots: setup
 	$(VENV)/bin/pip install --quiet matplotlib
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/plots.py
+
+# after make check and make eye-long
+datasheet: plots
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/datasheet.py
 
 clean:
 	rm -rf build spec

@@ -14,6 +14,9 @@ set wr_vecnames
 wrdata zt.dat zt
 
 noise v(outp, outn) vopt dec 40 1MEG 1G
+setplot noise1
+let in_pa_rthz = inoise_spectrum * 80.4m * 1e12
+wrdata noise.dat in_pa_rthz
 setplot noise2
 let noise_na = inoise_total * 80.4m * 1e9
 print noise_na

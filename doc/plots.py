@@ -19,6 +19,11 @@ def eye_diagram(corner, rate=1e9):
     record = records.read_columns(RUNS / "eye" / corner / "eye.dat", ["time", "vout"])
     judged = prbs.window()
     found = eye.Eye(record["time"], record["vout"], prbs.sent_bits(), rate, prbs.start_time(rate), judged)
+    title = f"1 Gb/s PRBS7, {corner}, TIA extracted"
+    fold(record, found, judged, rate, title, f"doc/eye_{corner}.png")
+
+
+def fold(record, found, judged, rate, title, path):
     unit = 1.0 / rate
     lowest, highest = found.openings()
     height = lowest - highest
@@ -32,9 +37,9 @@ def eye_diagram(corner, rate=1e9):
         axes.axhline(level, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title(f"1 Gb/s PRBS7, {corner}, TIA extracted: {found.width_ui():.3f} UI")
+    axes.set_title(f"{title}: {found.width_ui():.3f} UI", fontsize=9)
     figure.tight_layout()
-    figure.savefig(f"doc/eye_{corner}.png", dpi=90, metadata=STAMP)
+    figure.savefig(path, dpi=90, metadata=STAMP)
 
 
 def transimpedance():
@@ -53,7 +58,62 @@ def transimpedance():
     figure.savefig("doc/transimpedance.png", dpi=90, metadata=STAMP)
 
 
+def noise():
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        record = records.read_columns(RUNS / "ac" / corner / "noise.dat", ["frequency", "in_pa_rthz"])
+        axes.loglog(record["frequency"], record["in_pa_rthz"], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.set_title("Input-referred noise, one detector, TIA extracted", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig("doc/noise.png", dpi=90, metadata=STAMP)
+
+
+def powerup(corner="tt", bin_s=10e-9):
+    folder = RUNS / "powerup" / corner
+    record = records.read_columns(folder / "powerup.dat", ["time", "vout", "vcan"])
+    reached = records.logged_value((folder / "run.log").read_text(errors="replace"), "supply_1v71_us")
+    opened = records.logged_value((folder / "post.log").read_text(errors="replace"), "powerup_us") + reached
+
+    # min and max of the output in each bin, so the envelope survives the thinning
+    time = record["time"]
+    index = (time / bin_s).astype(int)
+    edges = np.nonzero(np.diff(index))[0] + 1
+    groups = np.split(np.arange(len(time)), edges)
+    centres = np.array([time[group].mean() for group in groups]) * 1e6
+    upper = np.array([record["vout"][group].max() for group in groups]) * 1e3
+    lower = np.array([record["vout"][group].min() for group in groups]) * 1e3
+
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.fill_between(centres, lower, upper, color="tab:blue", alpha=0.5, linewidth=0, label="OUTP - OUTN")
+    axes.axvline(reached, color="tab:gray", linewidth=0.8, linestyle="--")
+    axes.axvline(opened, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("OUTP - OUTN (mV)")
+    state = axes.twinx()
+    state.plot(time[::200] * 1e6, record["vcan"][::200] * 1e3, color="tab:orange", linewidth=0.8)
+    state.set_ylabel("CANP - CANN (mV)", color="tab:orange")
+    axes.set_title(f"Power-up at {corner}: VDD at 1.71 V (dashed), eye open (red)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig("doc/powerup.png", dpi=90, metadata=STAMP)
+
+
+def model_eye(corner="ss_hot", rate=1e9):
+    folder = RUNS / "model" / corner
+    record = records.read_columns(folder / "model_prbs15.dat", ["time", "vout"])
+    bits, start, judged = prbs.model_long_bits(), prbs.start_time(rate), prbs.model_long_window()
+    found = eye.Eye(record["time"], record["vout"], bits, rate, start, judged)
+    title = f"Model, 1 Gb/s PRBS15, one whole period, {corner}"
+    fold(record, found, judged, rate, title, "doc/eye_model_prbs15.png")
+
+
 if __name__ == "__main__":
     eye_diagram("tt")
     eye_diagram("ss_hot")
     transimpedance()
+    noise()
+    powerup()
+    model_eye()

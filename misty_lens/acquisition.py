@@ -22,6 +22,10 @@ FIT_SPREAD = 0.1  # largest standard error of the time constant, relative
 FIT_MISFIT = 0.02  # largest rms misfit, as a share of the loop state's whole change
 
 
+class StillClosed(RecordError):
+    """The record ends with the eye closed, so it has no acquisition time."""
+
+
 def last_bit(time, rate, start):
     """Index of the last bit that an Eye can judge in this record, with room for its latency search."""
     return int(np.floor((time[-1] - start) * rate - 2 - MAX_LATENCY_UI)) - 1
@@ -50,7 +54,7 @@ def opening_time(time, volts, rate, start):
     while first >= 0 and window_width_ui(time, volts, bits, rate, start, first) >= OPEN_UI:
         first -= 1
     if first == final:
-        raise RecordError(f"the eye is still closed in the last window of the record, at {(start + final / rate) * 1e6:.3f} us")
+        raise StillClosed(f"the eye is still closed in the last window of the record, at {(start + final / rate) * 1e6:.3f} us")
     return start + (first + 1) / rate
 
 
@@ -120,20 +124,27 @@ def acquire(folder, rate):
     text, record = read_run(folder, "acquire.dat", ["vout", "vcan"])
     light_on = logged_value(text, "light_on_us") * 1e-6
     scale = logged_value(text, "can_scale_v_per_ua")
-    time = record["time"]
-    opened = opening_time(time, record["vout"], rate, light_on)
-    skew, first = settled_skew_ui(time, record["vout"], rate, light_on)
+    return acquisition_figures(record["time"], record["vout"], record["vcan"], scale, rate, light_on)
+
+
+def acquisition_figures(time, volts, state, scale, rate, light_on):
+    """Figures of a record in which the light steps on at light_on, for the transistors and the model alike.
+
+    state is the offset loop's state, scale its change in volts per microampere at the input.
+    """
+    opened = opening_time(time, volts, rate, light_on)
+    skew, first = settled_skew_ui(time, volts, rate, light_on)
 
     # The eye bench's drift rule, on the first pattern period of the skew's bits, where the state moves most.
     # Across all 1,000 bits the loop may still creep a few hundredths of a microampere at the slow corners.
-    drift = drift_ua(time, record["vcan"], scale, rate, light_on, np.arange(first, first + WINDOW_BITS))
+    drift = drift_ua(time, state, scale, rate, light_on, np.arange(first, first + WINDOW_BITS))
     if drift > DRIFT_LIMIT_UA:
         raise RecordError(f"the loop state still moves {drift:.4f} uA in a pattern period at the start of the last {SKEW_BITS} bits")
 
     # distance still to go over the skew's bits, from the fit
-    final, change, tau = settling(time, record["vcan"], rate, light_on)
+    final, change, tau = settling(time, state, rate, light_on)
     inside = (time >= light_on + first / rate) & (time < light_on + (first + SKEW_BITS) / rate)
-    remaining = abs(final - record["vcan"][inside].mean()) / abs(scale)
+    remaining = abs(final - state[inside].mean()) / abs(scale)
     return {
         "acquire_us": (opened - light_on) * 1e6,
         "crossing_skew_ui": skew,

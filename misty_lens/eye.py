@@ -108,10 +108,8 @@ def drift_ua(time, state_v, scale_v_per_ua, rate, start, judged):
     return abs(mean_over(judged[-1] + 1) - mean_over(judged[0])) / abs(scale_v_per_ua)
 
 
-def wander_ua(time, state_v, scale_v_per_ua, rate, start, judged):
-    """Peak-to-peak loop state over the window, averaged over a bit, referred to the input."""
-    if not math.isfinite(scale_v_per_ua) or scale_v_per_ua == 0:
-        raise RecordError("the loop state has no usable scale")
+def bit_means(time, state_v, rate, start, judged):
+    """The loop state averaged over each judged bit."""
     unit = 1.0 / rate
     centres = start + (np.asarray(judged) + 0.5) * unit
     edges = np.concatenate([centres - unit / 2, centres[-1:] + unit / 2])
@@ -119,7 +117,14 @@ def wander_ua(time, state_v, scale_v_per_ua, rate, start, judged):
         raise RecordError("the record does not cover the window for the loop state")
     # bit averages from the integral of the state, which keeps uneven time steps honest
     area = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (state_v[1:] + state_v[:-1]))])
-    means = np.diff(np.interp(edges, time, area)) / unit
+    return np.diff(np.interp(edges, time, area)) / unit
+
+
+def wander_ua(time, state_v, scale_v_per_ua, rate, start, judged):
+    """Peak-to-peak loop state over the window, averaged over a bit, referred to the input."""
+    if not math.isfinite(scale_v_per_ua) or scale_v_per_ua == 0:
+        raise RecordError("the loop state has no usable scale")
+    means = bit_means(time, state_v, rate, start, judged)
     return float((means.max() - means.min()) / abs(scale_v_per_ua))
 
 

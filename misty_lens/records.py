@@ -66,13 +66,28 @@ def logged_value(log_text, name):
         raise RecordError(f"the log's {name} is {found[-1]!r}, not a number") from None
 
 
-def read_run(folder, record, names):
+def logged_values(log_text, names):
+    """Several printed figures of one log, by name; every one must be a finite number."""
+    values = {name: logged_value(log_text, name) for name in names}
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise RecordError(f"the log's {name} is {value}")
+    return values
+
+
+def read_log(path):
+    """The text of a run log, refusing a transient operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    if "Transient op" in text:
+        raise RecordError(f"{path}: the operating point converged only as a transient one, so the loop may not be settled")
+    return text
+
+
+def read_run(folder, record, names, log="run.log"):
     """The log text and the named columns of one run folder, refusing a transient operating point."""
     folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise RecordError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    if "Transient op" in text:
-        raise RecordError("the operating point converged only as a transient one, so the loop may not be settled")
+    text = read_log(folder / log)
     return text, read_columns(folder / record, ["time", *names])
