@@ -19,12 +19,6 @@ SIGNOFF = Path("build/signoff")
 EYE_LONG = Path("build/eye_long/spec")
 PENDING = Path("signoff/pending")
 
-SOURCE = {
-    "model": "model",
-    "layout": "extracted",
-    "schematic": "schematic",
-}
-
 PARAMETERS = [
     ("rt", "transimpedance to the sense point (la3 output)", "kOhm", 1e-3),
     ("gd", "driver gain", "V/V", 1.0),
@@ -113,11 +107,16 @@ def typical(readings):
     return statistics.median(at_tt)
 
 
-def source(row, readings):
+def drawn(config):
+    """Whether a configuration simulates a drawn block from its extraction."""
+    table = tomllib.loads(Path(CONFIGS[config]).read_text())
+    return bool(table.get("library", {}).get("layout")) or any(cell.get("layout") for cell in table.get("cell", []))
+
+
+def source(row):
     if row["figure"].startswith("model."):
         return "model"
-    netlists = {netlist for _, _, netlist in readings}
-    return ", ".join(sorted(SOURCE.get(netlist, netlist) for netlist in netlists))
+    return "extracted" if drawn(row["config"]) else "schematic"
 
 
 def rows_table(pending):
@@ -139,7 +138,7 @@ def rows_table(pending):
                 number(middle) if middle is not None else "none",
                 number(max(values)) if values else "none",
                 row.get("unit", "") or "",
-                source(row, readings) if readings else "none",
+                source(row),
                 status(row, readings, pending),
             ]
             lines.append("| " + " | ".join(cells) + " |")

@@ -104,8 +104,9 @@ project today.
      - A model whose loop filter sits ahead of its tanh shows no standing error under clipping.
      - medium
      - The model's loop senses after the tanh.
-     - The model's PRBS15 run, at least 20 us.
-     - no (model not built)
+     - The model bench's PRBS15 run at every corner, 8,000 settling bits and then one whole period (about 41 us),
+       whose eye is the eye_width_prbs15 row. model/receiver.va integrates the sense point after its first tanh.
+     - yes
    * - 13
      - A beta multiplier stuck in its zero-current state shows a constant leakage that is settled at once, so the
        start-up figure passes, and DC-based benches still find the conducting state.
@@ -165,8 +166,11 @@ project today.
        under data, because the transistor loop senses la3, which clips at about 0.79 V.
      - medium
      - The model clips at la3's swing where its loop senses, then applies the driver's gain and its own clipping.
-     - The model's characterisation against la_stage and cml_driver, and its acquisition against the acquire bench.
-     - no (model not built)
+     - The model bench fits both swings to DC sweeps of la3 (into the driver and integrator) and of the driver (into
+       100 fF), and fails when either differs by more than 10 % from the same level in the whole receiver with its
+       loop opened (``la3_swing_error_pct``, ``driver_swing_error_pct``). The model's acquisition after a light step
+       is compared with the acquire bench's in the datasheet.
+     - yes
    * - 20
      - PRBS15 from the all-ones seed has its only run of 15 ones at bit 32,752, its run of 14 zeros right after the
        wrap and the stretch that moves the baseline most just after that, so a record from bit 0 misses the worst
@@ -175,5 +179,6 @@ project today.
      - The transistor eye-long record starts 3,000 bits before the end of the period. The model runs a whole period
        after settling.
      - tests/test_prbs.py checks that the judged PRBS15 window holds both runs and the peak of the low-passed
-       disparity for loop time constants of 100 to 1,000 bits. ``make eye-long`` at tt and ss_hot.
-     - yes (transistor record), model no
+       disparity for loop time constants of 100 to 1,000 bits. ``make eye-long`` at tt and ss_hot. The model
+       bench judges one whole period after 8,000 settling bits, which tests/test_model.py checks.
+     - yes

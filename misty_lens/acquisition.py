@@ -22,10 +22,6 @@ FIT_SPREAD = 0.1  # largest standard error of the time constant, relative
 FIT_MISFIT = 0.02  # largest rms misfit, as a share of the loop state's whole change
 
 
-class StillClosed(RecordError):
-    """The record ends with the eye closed, so it has no acquisition time."""
-
-
 def last_bit(time, rate, start):
     """Index of the last bit that an Eye can judge in this record, with room for its latency search."""
     return int(np.floor((time[-1] - start) * rate - 2 - MAX_LATENCY_UI)) - 1
@@ -54,7 +50,7 @@ def opening_time(time, volts, rate, start):
     while first >= 0 and window_width_ui(time, volts, bits, rate, start, first) >= OPEN_UI:
         first -= 1
     if first == final:
-        raise StillClosed(f"the eye is still closed in the last window of the record, at {(start + final / rate) * 1e6:.3f} us")
+        raise RecordError(f"the eye is still closed in the last window of the record, at {(start + final / rate) * 1e6:.3f} us")
     return start + (first + 1) / rate
 
 

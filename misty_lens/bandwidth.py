@@ -42,6 +42,18 @@ def upper_3db_hz(frequency, magnitude_db, reference_hz=REFERENCE_HZ):
     raise RecordError(f"the response stays within 3 dB up to {frequency[-1]:g} Hz")
 
 
+def lower_3db_hz(frequency, magnitude_db, reference_hz=REFERENCE_HZ):
+    """Highest frequency below the reference at which the response is 3 dB below its value there."""
+    target = at(frequency, magnitude_db, reference_hz) - 3.0
+    below = np.nonzero(frequency < reference_hz)[0]
+    for index in below[::-1]:
+        if magnitude_db[index] < target:
+            after = index + 1
+            share = (magnitude_db[after] - target) / (magnitude_db[after] - magnitude_db[index])
+            return float(10 ** (np.log10(frequency[after]) + share * (np.log10(frequency[index]) - np.log10(frequency[after]))))
+    raise RecordError(f"the response stays within 3 dB down to {frequency[0]:g} Hz")
+
+
 def judge(path):
     record = read_columns(path, ["frequency", "zt"])
     frequency, magnitude = record["frequency"], record["zt"]

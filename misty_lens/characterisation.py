@@ -28,11 +28,10 @@ INPUT_RESISTANCE = 10.0
 
 # Two real poles can't follow the limiter's roll-off above 1 GHz, which is steeper. A free fit over the whole record
 # put them near 320 MHz against the transistors' 889 MHz of bandwidth at tt, so the poles are fitted with the -3 dB
-# frequency held at the transistors' own, and their ratio is fitted down to FIT_SPAN_DB below the reference. The
-# gain and the loop pole are fitted below LOW_BAND_HZ, where the poles barely act.
+# frequency held at the transistors' own, and only their ratio and the gain are fitted, from the reference down to
+# FIT_SPAN_DB below it. The loop pole is the lower -3 dB frequency, which a fit of the low band could not hold when
+# the loop peaks.
 FIT_SPAN_DB = 10.0
-LOW_BAND_HZ = 100e6
-FIT_ROUNDS = 4
 RESIDUAL_SPAN_DB = 20.0
 LIMITED_SHARE = 0.95
 SWING_TOLERANCE_PCT = 10.0
@@ -250,37 +249,28 @@ def fit_response(frequency, magnitude):
         raise RecordError("the response holds a magnitude or frequency that is not positive")
     magnitude_db = bandwidth.db(magnitude)
     bandwidth_hz = bandwidth.upper_3db_hz(frequency, magnitude_db, REFERENCE_HZ)
+    low_hz = bandwidth.lower_3db_hz(frequency, magnitude_db, REFERENCE_HZ)
     reference_db = bandwidth.at(frequency, magnitude_db, REFERENCE_HZ)
 
-    low_band = np.nonzero(frequency <= LOW_BAND_HZ)[0]
     fallen = np.nonzero((frequency > REFERENCE_HZ) & (magnitude_db < reference_db - FIT_SPAN_DB))[0]
     if len(fallen) == 0:
         raise RecordError(f"the response does not fall {FIT_SPAN_DB:g} dB within the record")
-    high_band = np.nonzero((frequency >= REFERENCE_HZ) & (frequency <= frequency[fallen[0]]))[0]
-    if len(low_band) < 8 or len(high_band) < 8:
-        raise RecordError(f"the record holds {len(low_band)} points below {LOW_BAND_HZ:g} Hz and {len(high_band)} "
-                          f"in the roll-off, fewer than 8")
+    band = np.nonzero((frequency >= REFERENCE_HZ) & (frequency <= frequency[fallen[0]]))[0]
+    if len(band) < 8:
+        raise RecordError(f"the record holds {len(band)} points in the roll-off, fewer than 8")
 
-    # Low band and roll-off in turns: each fit holds what the other one sets.
-    z0_db, low_hz, ratio = reference_db, frequency[0] * 10, 2.0
-    for _ in range(FIT_ROUNDS):
-        first, second = poles_for_bandwidth(bandwidth_hz, ratio, low_hz)
-        low = least_squares(
-            lambda x: response_db(frequency[low_band], x[0], first, second, 10 ** x[1]) - magnitude_db[low_band],
-            [z0_db, math.log10(low_hz)], x_scale=[1.0, 0.1], xtol=1e-12, ftol=1e-12)
-        z0_db, low_hz = low.x[0], 10 ** low.x[1]
+    def misfit(x):
+        first, second = poles_for_bandwidth(bandwidth_hz, 10 ** x[1], low_hz)
+        return response_db(frequency[band], x[0], first, second, low_hz) - magnitude_db[band]
 
-        def roll_off(x):
-            first, second = poles_for_bandwidth(bandwidth_hz, 10 ** x[0], low_hz)
-            return response_db(frequency[high_band], z0_db, first, second, low_hz) - magnitude_db[high_band]
-
-        # The ratio is searched from several starts, because equal poles are a flat spot of the misfit.
-        best = min((least_squares(roll_off, [start], bounds=([0.0], [3.0]), xtol=1e-12, ftol=1e-12)
-                    for start in (0.05, 0.5, 1.5)), key=lambda result: result.cost)
-        ratio = 10 ** best.x[0]
-    if not (low.success and best.success):
+    # The ratio is searched from several starts, because equal poles are a flat spot of the misfit.
+    best = min((least_squares(misfit, [reference_db, start], bounds=([-np.inf, 0.0], [np.inf, 3.0]), x_scale=[1.0, 0.1],
+                              xtol=1e-12, ftol=1e-12)
+                for start in (0.05, 0.5, 1.5)), key=lambda result: result.cost)
+    if not best.success:
         raise RecordError("the response fit did not converge")
-    first, second = poles_for_bandwidth(bandwidth_hz, ratio, low_hz)
+    z0_db = best.x[0]
+    first, second = poles_for_bandwidth(bandwidth_hz, 10 ** best.x[1], low_hz)
 
     judged = span_around_peak(magnitude_db, RESIDUAL_SPAN_DB)
     residual = response_db(frequency[judged], z0_db, first, second, low_hz) - magnitude_db[judged]

@@ -145,22 +145,13 @@ def eye_long_figures(folder):
 
 
 def acquire_figures(folder):
-    """Acquisition after the light step. A model whose eye never opens reads acquire_opened = 0 and no time.
-
-    The PRBS15 row judges such a model by its eye, so the run stays whole rather than void.
-    """
     write_prbs7_light(folder)
     run_deck(MODEL / "acquire.spice", folder, ["acquire.dat"])
     text, record = read_run(folder, "acquire.dat", ["vout", "loop"], log="acquire.log")
     scale = logged_value(text, "loop_scale_v_per_ua")
     light_on = logged_value(text, "light_on_us") * 1e-6
-    try:
-        figures = acquisition.acquisition_figures(record["time"], record["vout"], record["loop"], scale, RATE, light_on)
-    except acquisition.StillClosed as closed:
-        print(f"model acquisition: {closed}", file=sys.stderr)
-        return {"acquire_opened": 0}
+    figures = acquisition.acquisition_figures(record["time"], record["vout"], record["loop"], scale, RATE, light_on)
     return {
-        "acquire_opened": 1,
         "acquire_us": figures["acquire_us"],
         "acquire_skew_ui": figures["crossing_skew_ui"],
         "loop_tau_us": figures["loop_tau_us"],

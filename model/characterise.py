@@ -1,5 +1,6 @@
-"""Model bench: the receiver's model parameters from its blocks at one corner, then the model's own runs."""
+"""Model benches: the receiver's model parameters from its blocks at one corner, then the model's own runs."""
 
+import argparse
 import json
 import os
 import sys
@@ -14,23 +15,21 @@ from misty_lens.records import RecordError, print_figures  # noqa: E402
 SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 
 
-def compute():
+def parameters():
     missing = [name for name in SETTINGS if not os.environ.get(name)]
     if missing:
-        raise RecordError(f"{', '.join(missing)} not set; the model bench runs through signoff")
+        raise RecordError(f"{', '.join(missing)} not set; the model benches run through signoff")
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    found, transistor = transistor_parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
+    return folder, vdd, found, transistor
 
-    # transistors, TIA extracted
-    parameters, transistor = transistor_parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
-    # the model on those parameters
-    model = run_model(parameters, folder, vdd)
-    bw_error_pct = 100 * abs(model["bw_mhz"] - transistor["bw_mhz"]) / transistor["bw_mhz"]
-    acquisition = {name: model[name] for name in ("acquire_opened", "acquire_us", "acquire_skew_ui", "loop_tau_us")
-                   if name in model}
+def rows():
+    folder, vdd, found, transistor = parameters()
+    model = run_model(found, folder, vdd, decks=("ac", "prbs15"))
     return {
-        "bw_error_pct": bw_error_pct,
+        "bw_error_pct": 100 * abs(model["bw_mhz"] - transistor["bw_mhz"]) / transistor["bw_mhz"],
         "eye_width_prbs15_ui": model["eye_width_prbs15_ui"],
         "baseline_wander_mv": model["baseline_wander_mv"],
         "model_bw_mhz": model["bw_mhz"],
@@ -44,12 +43,21 @@ def compute():
         "driver_swing_error_pct": transistor["driver_swing_error_pct"],
         "prbs15_crossing_skew_ui": model["crossing_skew_ui"],
         "prbs15_loop_wander_ua": model["loop_wander_ua"],
-        "long_eye_width_ui": model["long_eye_width_ui"],
-        "long_crossing_skew_ui": model["long_crossing_skew_ui"],
-        "long_loop_wander_ua": model["long_loop_wander_ua"],
-        **acquisition,
     }
 
 
+def compare():
+    folder, vdd, found, _ = parameters()
+    return run_model(found, folder, vdd, decks=("eye_long", "acquire"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the blocks at this corner and run the model on them.")
+    parser.add_argument("part", nargs="?", default="rows", choices=["rows", "compare"],
+                        help="rows: the model bench; compare: the model_compare bench")
+    part = parser.parse_args(argv).part
+    return print_figures(f"model {part}", rows if part == "rows" else compare)
+
+
 if __name__ == "__main__":
-    sys.exit(print_figures("model", compute))
+    sys.exit(main())

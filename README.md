@@ -24,46 +24,50 @@ of the chain. A constant-gm beta multiplier biases every tail, so gm tracks the 
 
 Every figure below is the worst over the four locked corners (tt; ss_hot and ss_cold at 1.71 V, 100 C and 0 C with
 high poly and MIM; ff_cold at 1.89 V, 0 C with low poly and MIM). All come from one `signoff run
-signoff/misty_lens.toml` of `make check` on a clean clone of the design as committed, with the TIA simulated from
-its extracted layout (capacitance only) and the bias, limiter, driver and integrator from their schematics with
-estimated wire loads. The TIA's own row comes from `signoff run signoff/tia.toml` in the same run. Rows marked
-"project" are our own checks from the design review and are not in the customer's table.
+signoff/misty_lens.toml` of `make check` on a clean clone of the design as committed. The source column says what
+was simulated. "Extracted" is the TIA from its extracted layout (capacitance only) with the bias, limiter, driver and
+integrator from their schematics and estimated wire loads. "Model" is the Verilog-A model of model/receiver.va on the
+parameters that the model bench took from those blocks at the same corner. The TIA's own rows come from `signoff run
+signoff/tia.toml` in the same run. Rows marked "project" are our own checks from the design review and are not in
+the customer's table. doc/datasheet.md gives every row with its minimum, typical and maximum.
 
-| Figure | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| Eye width, 1 Gb/s PRBS7, 250 mV slice, with supply ripple | at least 0.6 UI | 0.865 UI | ss_hot | eye |
-| Eye width at tt alone | at least 0.6 UI | 0.885 UI | tt | eye |
-| Transimpedance, 2 MHz to 200 MHz, loop closed | at least 78 dBOhm | 117.5 dBOhm | ff_cold | ac |
-| Upper -3 dB bandwidth | at least 600 MHz | 709 MHz | ss_hot | ac |
-| Input noise, 1 MHz to 1 GHz, from .noise | at most 250 nA | 83.6 nA | ss_hot | ac |
-| Supply ripple (20 mV at 100 MHz) referred to the input, worse of dark and lit | at most 1 uA | 0.364 uA | ff_cold | supply |
-| Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.016 uA | ff_cold | offset |
-| Open-loop offset spread (reported) | none | 0.275 uA sigma | ff_cold | offset |
-| Supply current | at most 13 mA | 6.56 mA | tt | eye |
-| TIA differential phase margin | at least 45 deg | 63.8 deg | ss_cold | stability |
-| TIA common-mode phase margin | at least 45 deg | 87.1 deg | ss_cold | stability |
-| Offset loop phase margin (lower of the loop and the integrator's common-mode loop) | at least 45 deg | 81.3 deg | ss_cold | stability |
-| Bias start-up after VDD reaches 1.71 V, 1 us and 1 ms ramps | at most 10 us | 0.90 us | ss_hot, 1 us | startup |
-| TIA transimpedance at its own outputs, extracted, loaded by la1 | at least 78 dBOhm | 80.7 dBOhm | ff_cold | tia_ac (tia.toml) |
-| Eye height at 1.25 Gb/s (stretch) | at least 150 mV | 501 mV | ss_cold | eye_1g25 |
-| Noise (stretch) | at most 150 nA | 83.6 nA | ss_hot | ac |
-| Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 14 | eye |
-| Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye |
-| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.79 us | ss_cold | powerup |
-| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.39 us | ss_cold | acquire |
-| Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | 0.011 UI | tt | acquire |
-| Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.2e-6 uA | ss_hot | slow_ramp |
-| Offset loop time constant under data (project, reported) | none | 0.68 us to 3.52 us | ff_cold, ss_cold | acquire |
-| Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.124 V | ff_cold | offset |
-| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 387 | ss_cold | offset |
-| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset |
-| Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.61 to 0.76 MHz | ss_hot, tt | stability |
-| Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.59 dB | ss_cold | ac |
-| INP against INN and OUTP against OUTN capacitance, extracted TIA (project) | within 1 % | 0.31 %, 0.19 % | | tia_caps (tia.toml) |
+| Figure | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Eye width, 1 Gb/s PRBS7, 250 mV slice, with supply ripple | at least 0.6 UI | 0.865 UI | ss_hot | eye | extracted |
+| Eye width at tt alone | at least 0.6 UI | 0.885 UI | tt | eye | extracted |
+| Transimpedance, 2 MHz to 200 MHz, loop closed | at least 78 dBOhm | 117.5 dBOhm | ff_cold | ac | extracted |
+| Upper -3 dB bandwidth | at least 600 MHz | 709 MHz | ss_hot | ac | extracted |
+| Input noise, 1 MHz to 1 GHz, from .noise | at most 250 nA | 83.6 nA | ss_hot | ac | extracted |
+| Supply ripple (20 mV at 100 MHz) referred to the input, worse of dark and lit | at most 1 uA | 0.364 uA | ff_cold | supply | extracted |
+| Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.016 uA | ff_cold | offset | extracted |
+| Open-loop offset spread (reported) | none | 0.275 uA sigma | ff_cold | offset | extracted |
+| Supply current | at most 13 mA | 6.56 mA | tt | eye | extracted |
+| TIA differential phase margin | at least 45 deg | 63.8 deg | ss_cold | stability | extracted |
+| TIA common-mode phase margin | at least 45 deg | 87.1 deg | ss_cold | stability | extracted |
+| Offset loop phase margin (lower of the loop and the integrator's common-mode loop) | at least 45 deg | 81.3 deg | ss_cold | stability | extracted |
+| Bias start-up after VDD reaches 1.71 V, 1 us and 1 ms ramps | at most 10 us | 0.90 us | ss_hot, 1 us | startup | extracted |
+| TIA transimpedance at its own outputs, extracted, loaded by la1 | at least 78 dBOhm | 80.7 dBOhm | ff_cold | tia_ac (tia.toml) | extracted |
+| Eye height at 1.25 Gb/s (stretch) | at least 150 mV | 501 mV | ss_cold | eye_1g25 | extracted |
+| Noise (stretch) | at most 150 nA | 83.6 nA | ss_hot | ac | extracted |
+| Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 14 | eye | extracted |
+| Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye | extracted |
+| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.79 us | ss_cold | powerup | extracted |
+| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.39 us | ss_cold | acquire | extracted |
+| Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | 0.011 UI | tt | acquire | extracted |
+| Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.2e-6 uA | ss_hot | slow_ramp | extracted |
+| Offset loop time constant under data (project, reported) | none | 0.68 us to 3.52 us | ff_cold, ss_cold | acquire | extracted |
+| Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.124 V | ff_cold | offset | extracted |
+| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 387 | ss_cold | offset | extracted |
+| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset | extracted |
+| Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.61 to 0.76 MHz | ss_hot, tt | stability | extracted |
+| Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.59 dB | ss_cold | ac | extracted |
+| Model bandwidth against the transistors' at the same corner | at most 10 % | @@BWERR@@ | @@BWERRAT@@ | model | model |
+| Eye width, 1 Gb/s PRBS15, one whole period after settling, with supply ripple | at least 0.6 UI | @@P15@@ | @@P15AT@@ | model | model |
+| Baseline wander at the limiter input, PRBS15 (reported) | none | @@BW@@ | @@BWAT@@ | model | model |
+| INP against INN and OUTP against OUTN capacitance, extracted TIA (project) | within 1 % | 0.31 %, 0.19 % | | tia_caps (tia.toml) | extracted |
 
 The transient eye has no device noise, because ngspice devices are silent in transient. The noise figure comes from
-.noise alone, and at 84 nA rms it is a third of the 250 nA that the 250 mV slice maps to at the input. The model
-rows (bandwidth agreement and the PRBS15 eye) are not built yet and stand in signoff/pending.
+.noise alone, and at 84 nA rms it is a third of the 250 nA that the 250 mV slice maps to at the input.
 
 ![Eye at ss_hot](doc/eye_ss_hot.png) ![Transimpedance](doc/transimpedance.png)
 
@@ -90,7 +94,7 @@ SOURCEN and CANTAIL, which are labelled in the layout.
 
 ## Getting started
 
-The machine needs ngspice, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and the `signoff` command,
+The machine needs ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and the `signoff` command,
 which is the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the pending list in signoff/pending, which `make check` prints.
 
@@ -102,7 +106,8 @@ make check       # measurement tests, the TIA layout, signoff run on every confi
 `make eye-typ` creates a virtual environment in .venv with numpy and scipy and runs the eye bench through
 `signoff sim` at the typical corner. `make check` is what CI runs (through .ci/run, which also installs the system
 packages it needs). It takes about 20 minutes on 8 cores, most of it the power-up and acquisition runs, which take
-up to 18 minutes of one core each with the TIA extracted.
+up to 18 minutes of one core each with the TIA extracted. The model bench takes about a minute and a half of one
+core at each corner.
 
 | Target | What it does |
 |---|---|
@@ -110,7 +115,9 @@ up to 18 minutes of one core each with the TIA extracted.
 | `make layout-plot` | redraws doc/tia_layout.png from it (KLayout's Python module) |
 | `make eye-long` | the PRBS15 transistor eye at tt and ss_hot, about 6 minutes of one core each (doc/eye_long.md) |
 | `make crossed-corners` | every short bench at the crossed corners of runs/crossed.toml (doc/crossed_corners.md) |
-| `make plots` | redraws the eye and transimpedance pictures in doc/ from the last sign-off run |
+| `make model-typ` | the model bench alone at tt: block simulations, the fitted parameters and the model's runs |
+| `make plots` | redraws the pictures in doc/ from the last sign-off run (matplotlib) |
+| `make datasheet` | the pictures, then doc/datasheet.md from the last sign-off run and the eye-long record |
 | `make stimulus` | rewrites the generated stimulus files in benches/stimulus |
 
 ## Blocks
@@ -152,6 +159,7 @@ doc/design_review.rst keeps the findings of the design reviews with the run that
 | benches/tia_ac.spice (tia.toml) | zt_min_dbohm at the TIA's outputs, detectors at its inputs, la1 as its load | 4 corners, TIA extracted |
 | misty_lens/capacitance.py (tia.toml) | input and output capacitance mismatch of the extracted TIA | once |
 | benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | tt and ss_hot, by hand |
+| model/characterise.py (command bench model) | bw_error_pct, eye_width_prbs15_ui, baseline_wander_mv, and the comparison figures | 4 corners |
 
 The eye benches drive PRBS7 (benches/stimulus, written by misty_lens/prbs.py) through the detector models with
 100 ps edges, 6 uA to 10 uA per detector, starting at the 8 uA average, with 20 mV at 100 MHz on VDD. The post script
@@ -166,11 +174,39 @@ table (`show`) after each operating point, and misty_lens/headroom.py takes the 
 device that carries 2 uA or more and is not diode-connected. Steering comes from the cancellation pair's
 degeneration voltages.
 
-Three planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
-loop's phase margin, swapped terminals on the bias start-up device must fail the start-up row, and one feedback
-resistor drawn 10 % long must fail the TIA's LVS.
+Four planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
+loop's phase margin, swapped terminals on the bias start-up device must fail the start-up row, integrating
+capacitors drawn 5 um a side instead of 50 um (a hundredth of the area) must close the model's PRBS15 eye through its
+loop pole, and one feedback resistor drawn 10 % long must fail the TIA's LVS.
+
+## Behavioural model
+
+model/receiver.va is a continuous-time Verilog-A model of the whole receiver with its six pins, compiled by OpenVAF
+and loaded into ngspice as OSDI. The input current (half the difference of the currents into INP and out of INN)
+gets the input offset, a white noise current, the circuit's own supply coupling and the loop's current. Two real
+poles and the transimpedance to la3's output follow, then a tanh at la3's limited swing. The loop integrates that
+limited signal, as the transistors' integrator senses la3, so clipping drives both loops alike. The driver's gain
+and its own tanh at its swing into 100 fF give the outputs. The upper detector's 60 fF to VDD stays in the bench.
+
+The model bench, model/characterise.py, runs at every corner through signoff's netlist, with the TIA extracted:
+
+1. The whole receiver with its loop closed: the operating point, the closed-loop response from 10 kHz to 10 GHz,
+   the sense point and TIA outputs at 20 MHz, the response to VDD at 100 MHz and .noise
+   (misty_lens/characterisation.py).
+2. The receiver with its loop opened and 10 uA either way, for the limited levels of la3 and the driver in place.
+3. DC sweeps of la3 into the driver and integrator, and of the driver into 100 fF, each fitted to a tanh. Either swing
+   more than 10 % away from the level in the receiver fails the bench.
+4. The fit: gain and loop pole below 100 MHz, and two real poles whose -3 dB point is the transistors' own, their
+   ratio fitted down to 10 dB below the reference. The parameters go to parameters.json in the run folder.
+5. The model (misty_lens/model.py, decks in model/): its AC, noise and ripple; PRBS15 for 8,000 settling bits and then
+   one whole period of 32,767 bits with the ripple on, for the eye and the baseline wander; the bits of the
+   transistor eye-long run; and acquisition after the light steps on.
+
+It prints bw_error_pct, the model's -3 dB frequency against the transistors', eye_width_prbs15_ui and
+baseline_wander_mv, with the comparison figures beside them. A failed simulation or fit voids the run. Nothing is kept
+between runs. doc/datasheet.md compares the model with the transistor eye-long record and with the acquire bench.
 
 ## Not built yet
 
-The Verilog-A model with its characterisation, the datasheet and the four-channel array are later milestones. Each
-stands in signoff/pending under its own key, with the crossed corners where the headroom rule is not met.
+The four-channel array is later work and stands in signoff/pending, with the crossed corners where the headroom rule
+is not met.

@@ -173,3 +173,26 @@ ngspice on the kit's corners unless an entry says otherwise.
   core at a 20 ps step bound. 40 ps halved the acquire bench with the same figures within 0.07 us and 0.0003 UI at
   every corner, but in the power-up bench the solver gave up on the supply source during the ramp at every corner.
   The power-up bench keeps 20 ps.
+
+## Model and its characterisation
+
+- **Model bandwidth 55 % to 70 % low.** Two real poles fitted freely to the whole closed-loop response, 10 kHz to
+  10 GHz, landed near 320 MHz at tt against the transistors' 889 MHz, because the limiter and driver roll off above
+  1 GHz much faster than two poles can. Fitting only within 6 dB of the peak brought the error to 1 % to 8 % (8 % at
+  ss_hot), too close to the row's 10 %. The poles are now fitted with the -3 dB frequency held at the transistors'
+  own and only their ratio free, down to 10 dB below the reference. The fit settles on two equal poles at every corner,
+  and the model's own AC reads within 0.12 % of the transistors.
+- **Loop pole dragged by the roll-off.** In one fit over the whole band the loop pole moved with the fitted span
+  (0.71 MHz to 0.80 MHz at tt), because the misfit above 1 GHz pulled the gain. The gain and the loop pole are now
+  fitted below 100 MHz and the poles above 20 MHz, in turns.
+- **Integrated noise plot not found.** ngspice numbers its plots across the whole run, so after several analyses the
+  integrated noise sat in noise6, not noise2. The characterisation reads the plot that the noise analysis leaves
+  current.
+- **PRBS15 stimulus slow.** ngspice searches a PWL's corners linearly, so the 32,768-corner repeating source took 70 s
+  of one core at a 25 ps step bound. An XSPICE file source was faster but sets no breakpoints, and it needed 10 ps to
+  agree. The repeating PWL stays, at a 50 ps bound, which gives the same width, skew and wander as 10 ps within
+  1e-5 UI and 0.0005 uA.
+- **A wrong loop pole voided the whole model run.** With the integrating capacitors a hundred times too small the
+  model's eye never opens after the light step, and the acquisition judgement refused the record, so the run gave no
+  PRBS15 eye at all. A model eye that never opens after the step now reads acquire_opened = 0, and the PRBS15 row
+  judges it by its closed eye.
