@@ -28,7 +28,7 @@ PARAMETERS = [
     ("vs_sat", "la3 limited swing, differential", "V", 1.0),
     ("vo_sat", "driver limited swing into 100 fF, differential", "V", 1.0),
     ("ztia", "TIA transimpedance (limiter input)", "kOhm", 1e-3),
-    ("ioff", "input offset", "nA", 1e9),
+    ("ioff", "input offset", "fA", 1e15),
     ("inoise", "input noise density", "pA/rtHz", 1e12),
     ("gsup", "supply conductance into the input", "nS", 1e9),
     ("csup", "supply capacitance into the input", "fF", 1e15),
@@ -67,7 +67,7 @@ def number(value):
         return "0"
     magnitude = abs(value)
     if magnitude >= 100:
-        return f"{value:.1f}"
+        return f"{value:.0f}" if value == round(value) else f"{value:.1f}"
     if magnitude >= 1:
         return f"{value:.3g}" if magnitude < 10 else f"{value:.2f}".rstrip("0").rstrip(".")
     if magnitude >= 1e-3:
@@ -101,7 +101,7 @@ def status(row, readings, pending):
 
 
 def typical(readings):
-    at_tt = [value for where, value, _ in readings if where.split()[0] == "tt"]
+    at_tt = [value for where, value, _ in readings if re.split(r"[ ,]", where)[0] == "tt"]
     if not at_tt:
         return None
     return statistics.median(at_tt)
@@ -114,7 +114,7 @@ def drawn(config):
 
 
 def source(row):
-    if row["figure"].startswith("model."):
+    if row["figure"].split(".")[0] in ("model", "model_compare"):
         return "model"
     return "extracted" if drawn(row["config"]) else "schematic"
 
@@ -131,11 +131,11 @@ def rows_table(pending):
             values = [value for _, value, _ in readings]
             middle = typical(readings)
             cells = [
-                f"{row['about']} ({row['name']})",
+                f"{row['about']} (`{row['name']}`)",
                 row["origin"],
                 limit_text(row),
                 number(min(values)) if values else "none",
-                number(middle) if middle is not None else "none",
+                number(middle) if middle is not None else "not run at tt",
                 number(max(values)) if values else "none",
                 row.get("unit", "") or "",
                 source(row),
@@ -145,8 +145,8 @@ def rows_table(pending):
     return "\n".join(lines)
 
 
-def model_folder(corner):
-    return SIGNOFF / "misty_lens" / "spec" / "model" / corner
+def model_folder(corner, bench="model"):
+    return SIGNOFF / "misty_lens" / "spec" / bench / corner
 
 
 def model_parameters():
@@ -174,6 +174,7 @@ def logged(folder, name):
 def model_comparison():
     transistor = values_of("misty_lens")
     acquired = dict((where, value) for where, value, _ in transistor.get("acquisition_time", []))
+    tau = dict((where, value) for where, value, _ in transistor.get("loop_time_constant", []))
     long_eye = {}
     long_values = EYE_LONG / "values.csv"
     if not long_values.is_file():
@@ -190,7 +191,7 @@ def model_comparison():
         lines.append(f"| -3 dB bandwidth (MHz) | {corner} | {number(logged(folder, 'model_bw_mhz'))} | "
                      f"{number(logged(folder, 'transistor_bw_mhz'))} | model bench, TIA extracted |")
     for corner in ("tt", "ss_hot"):
-        folder = model_folder(corner)
+        folder = model_folder(corner, "model_compare")
         lines.append(f"| PRBS15 eye width over the eye-long bits (UI) | {corner} | "
                      f"{number(logged(folder, 'long_eye_width_ui'))} | "
                      f"{number(long_eye[('eye_width_long', corner)])} | make eye-long, TIA extracted |")
@@ -201,9 +202,13 @@ def model_comparison():
                      f"{number(logged(folder, 'long_loop_wander_ua'))} | "
                      f"{number(long_eye[('loop_wander_long', corner)])} | make eye-long, TIA extracted |")
     for corner in CORNERS:
-        folder = model_folder(corner)
+        folder = model_folder(corner, "model_compare")
         lines.append(f"| Acquisition after the light step (us) | {corner} | {number(logged(folder, 'acquire_us'))} | "
                      f"{number(acquired[corner])} | acquire bench, TIA extracted |")
+    for corner in CORNERS:
+        folder = model_folder(corner, "model_compare")
+        lines.append(f"| Loop time constant under data after the step (us) | {corner} | "
+                     f"{number(logged(folder, 'loop_tau_us'))} | {number(tau[corner])} | acquire bench, TIA extracted |")
     return "\n".join(lines)
 
 

@@ -6,6 +6,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.collections import LineCollection
 import numpy as np
 
 from misty_lens import eye, model, prbs, records
@@ -23,16 +24,22 @@ def eye_diagram(corner, rate=1e9):
     fold(record, found, judged, rate, prbs.start_time(rate), title, f"doc/eye_{corner}.png")
 
 
-def fold(record, found, judged, rate, start, title, path):
+def fold(record, found, judged, rate, start, title, path, points=80):
+    """Two-UI traces of the record, resampled onto a fine grid so a coarse record still draws as lines."""
     unit = 1.0 / rate
     lowest, highest = found.openings()
     height = lowest - highest
     centre = found.phases()[height >= 0.98 * height.max()].mean()
     begin = start + judged[0] * unit + centre - unit
-    inside = (record["time"] >= begin) & (record["time"] < begin + len(judged) * unit)
-    phase = ((record["time"][inside] - begin) / unit) % 2.0
+    starts = begin + np.arange(0, len(judged) - 1, 2) * unit
+    grid = np.linspace(0.0, 2.0, points)
+    traces = np.interp(starts[:, None] + grid * unit, record["time"], record["vout"]) * 1e3
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(phase, record["vout"][inside] * 1e3, ",", color="tab:blue", alpha=0.6)
+    segments = np.stack([np.broadcast_to(grid, traces.shape), traces], axis=-1)
+    alpha = float(np.clip(40 / len(traces), 0.03, 0.6))
+    axes.add_collection(LineCollection(segments, colors="tab:blue", linewidths=0.4, alpha=alpha))
+    axes.set_xlim(0, 2)
+    axes.set_ylim(1.15 * traces.min(), 1.15 * traces.max())
     for level in (125, -125):
         axes.axhline(level, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time (UI)")

@@ -61,9 +61,11 @@ the customer's table. doc/datasheet.md gives every row with its minimum, typical
 | Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset | extracted |
 | Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.61 to 0.76 MHz | ss_hot, tt | stability | extracted |
 | Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.59 dB | ss_cold | ac | extracted |
-| Model bandwidth against the transistors' at the same corner | at most 10 % | @@BWERR@@ | @@BWERRAT@@ | model | model |
-| Eye width, 1 Gb/s PRBS15, one whole period after settling, with supply ripple | at least 0.6 UI | @@P15@@ | @@P15AT@@ | model | model |
-| Baseline wander at the limiter input, PRBS15 (reported) | none | @@BW@@ | @@BWAT@@ | model | model |
+| Model bandwidth against the transistors' at the same corner | at most 10 % | 0.11 % | ff_cold | model | model |
+| Eye width, 1 Gb/s PRBS15, one whole period after settling, with supply ripple | at least 0.6 UI | 0.795 UI | ss_hot | model | model |
+| Baseline wander at the limiter input, PRBS15 (reported) | none | 5.5 mV | ff_cold | model | model |
+| Model eye on the bits of the transistor eye-long run (project, stretch) | at least 0.6 UI | 0.795 UI | ss_hot | model_compare | model |
+| Model acquisition after the acquire bench's light step (project, stretch) | at most 10 us | 3.63 us | ss_cold | model_compare | model |
 | INP against INN and OUTP against OUTN capacitance, extracted TIA (project) | within 1 % | 0.31 %, 0.19 % | | tia_caps (tia.toml) | extracted |
 
 The transient eye has no device noise, because ngspice devices are silent in transient. The noise figure comes from
@@ -160,6 +162,7 @@ doc/design_review.rst keeps the findings of the design reviews with the run that
 | misty_lens/capacitance.py (tia.toml) | input and output capacitance mismatch of the extracted TIA | once |
 | benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | tt and ss_hot, by hand |
 | model/characterise.py (command bench model) | bw_error_pct, eye_width_prbs15_ui, baseline_wander_mv, and the comparison figures | 4 corners |
+| model/characterise.py (command bench model_compare) | the model on the eye-long bits (long_eye_width_ui, skew, wander) and after a light step (acquire_us, loop_tau_us) | 4 corners |
 
 The eye benches drive PRBS7 (benches/stimulus, written by misty_lens/prbs.py) through the detector models with
 100 ps edges, 6 uA to 10 uA per detector, starting at the 8 uA average, with 20 mV at 100 MHz on VDD. The post script
@@ -196,15 +199,17 @@ The model bench, model/characterise.py, runs at every corner through signoff's n
 2. The receiver with its loop opened and 10 uA either way, for the limited levels of la3 and the driver in place.
 3. DC sweeps of la3 into the driver and integrator, and of the driver into 100 fF, each fitted to a tanh. Either swing
    more than 10 % away from the level in the receiver fails the bench.
-4. The fit: gain and loop pole below 100 MHz, and two real poles whose -3 dB point is the transistors' own, their
-   ratio fitted down to 10 dB below the reference. The parameters go to parameters.json in the run folder.
-5. The model (misty_lens/model.py, decks in model/): its AC, noise and ripple; PRBS15 for 8,000 settling bits and then
-   one whole period of 32,767 bits with the ripple on, for the eye and the baseline wander; the bits of the
-   transistor eye-long run; and acquisition after the light steps on.
+4. The loop pole is the response's lower -3 dB frequency against 20 MHz. The two real poles keep its upper -3 dB
+   frequency, and their ratio and the gain are fitted from 20 MHz down to 10 dB below. The parameters go to
+   parameters.json in the run folder.
+5. The model (misty_lens/model.py, decks in model/): its AC, noise and ripple, and PRBS15 for 8,000 settling bits and
+   then one whole period of 32,767 bits with the ripple on, for the eye and the baseline wander.
 
-It prints bw_error_pct, the model's -3 dB frequency against the transistors', eye_width_prbs15_ui and
-baseline_wander_mv, with the comparison figures beside them. A failed simulation or fit voids the run. Nothing is kept
-between runs. doc/datasheet.md compares the model with the transistor eye-long record and with the acquire bench.
+It prints bw_error_pct (the model's -3 dB frequency against the transistors'), eye_width_prbs15_ui and
+baseline_wander_mv, with the comparison figures beside them. The model_compare bench takes the parameters again and
+runs the model on the bits of the transistor eye-long record and through the acquire bench's light step. A failed
+simulation or fit voids either bench, and nothing is kept between runs. doc/datasheet.md compares the model with the
+transistor eye-long record and with the acquire bench.
 
 ## Not built yet
 

@@ -105,9 +105,10 @@ loop leaves on it. It reads as follows.
 - The driver's gain and its own tanh at its limited swing into 100 fF give OUTP and OUTN.
 
 The model bench (model/characterise.py) sets every parameter at each corner from simulations of the blocks through
-the sign-off netlist, with the TIA extracted. The transimpedance and both poles come from a fit of the whole
-receiver's closed-loop response, the loop pole from the same fit, and the two swings from DC sweeps of la_stage and
-cml_driver. The bench checks both swings against the same levels in the whole receiver within 10 percent. The offset
+the sign-off netlist, with the TIA extracted. The loop pole is the lower -3 dB frequency of the whole receiver's
+closed-loop response, against its value at 20 MHz. The two poles keep the upper -3 dB frequency of that response,
+and their ratio and the gain are fitted to it from 20 MHz down to 10 dB below. The two swings come from DC sweeps of
+la_stage and cml_driver. The bench checks both swings against the same levels in the whole receiver within 10 percent. The offset
 comes from the loop state of the sample, the noise density from .noise, and the supply coupling from the receiver's
 response to VDD at 100 MHz, less the upper detector's own path.
 
@@ -118,12 +119,21 @@ eye over the same bits as the transistor record of `make eye-long`, and on acqui
 
 @@MODEL_COMPARISON@@
 
+The model's bandwidth lies within about 0.1 % of the transistors' at every corner, because its poles are placed at
+the transistors' -3 dB point and its own AC run only confirms that the parameters reach the model intact. On the
+eye-long bits its eye is 0.01 UI wider than the transistors' at both corners, its crossing skew is 0.003 UI to
+0.004 UI smaller, and its loop wander is about a sixth smaller. After the light step it acquires 5 % to 8 % later,
+and its loop time constant is 5 % to 20 % shorter. The model's loop is an ideal integrator whose one pole sits at
+the lower -3 dB point, while the transistors' integrator has a gain of about 400 and drives a degenerated pair whose
+transconductance changes as it steers the average light. Read the model's PRBS15 eye as about 0.01 UI optimistic
+and its baseline wander as about a sixth low.
+
 ## What the macro does not do
 
 - There is no trim. The offset loop removes the offset of the chain and the average light, and it needs up to a few
   microseconds after power-up or a change of light before the eye opens.
-- The loop is AC coupling, so the data must be DC balanced over a few microseconds. Runs of more than about 15 equal
-  bits move the baseline, as the PRBS15 records show.
+- The loop is AC coupling with its corner below 1 MHz, so the data must be DC balanced. PRBS7 and PRBS15, with runs
+  of up to 15 equal bits, are tested. Longer runs and unbalanced codes are not.
 - There is no loss-of-signal detection, no output squelch and no power-down.
 - The macro does not bias or protect its detectors, and its inputs expect the two-detector arrangement above. One
   detector alone leaves the TIA's inputs unbalanced.
