@@ -58,7 +58,7 @@ them.
 
 ## Performance
 
-Every figure below comes from the sign-off run of 2026-12-21 01:25 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
+Every figure below comes from the sign-off run of 2026-12-21 01:56 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
 a corner where a row is sampled. Typ is the tt value (the median of its samples for a sampled row). Source says what
 was simulated:
 
@@ -102,8 +102,8 @@ our own checks from the design reviews. A stretch row gates nothing and is print
 | Time from the light stepping on from dark to 8 uA with PRBS7 data until every later 127-bit window of the eye is open to 0.6 UI at 250 mV (`acquisition_time`) | project | at most 10 | 1.13 | 1.89 | 3.39 | us | extracted | met |
 | Mean rising minus mean falling zero crossing over the last 1,000 bits of the acquisition run, about 11 us to 12 us after the light step (`settled_skew`) | project | -0.03 to 0.03 | -0.0096 | 0.0106 | 0.0106 | UI | extracted | met |
 | Offset loop state at the end of a 1 ms supply ramp with steady 8 uA light, against its operating point, referred to the input (`slow_ramp_state`) | project | at most 0.02 | 5.3e-08 | 1.9e-07 | 1.2e-06 | uA | extracted | met |
-| Eye width of the model on the bits of the transistor eye-long run, PRBS15 across the period's wrap, for comparison with that run (model, stretch) (`model_eye_width_long`) | project | at least 0.6 | none | not run at tt | none | UI | model | not run |
-| Acquisition of the model after the acquire bench's light step, for comparison with that bench (model, stretch) (`model_acquisition_time`) | project | at most 10 | none | not run at tt | none | us | model | not run |
+| Eye width of the model on the bits of the transistor eye-long run, PRBS15 across the period's wrap, for comparison with that run (model, stretch) (`model_eye_width_long`) | project | at least 0.6 | 0.795 | 0.81 | 0.815 | UI | model | stretch, met |
+| Acquisition of the model after the acquire bench's light step, for comparison with that bench (model, stretch) (`model_acquisition_time`) | project | at most 10 | 1.22 | 2.02 | 3.63 | us | model | stretch, met |
 | Time constant of the offset loop under PRBS7 data after the light steps on, fitted to the loop state once it has made 90% of its change (reported) (`loop_time_constant`) | project | reported | 0.684 | 1.88 | 3.52 | us | extracted | reported |
 | Differential TIA output over one detector's photocurrent, lowest value from 2 MHz to 200 MHz, TIA with its cancellation pair extracted, loaded by the first limiter stage, detectors at its inputs (`tia_transimpedance`) | specification | at least 78 | 80.7 | 82.15 | 83.39 | dBOhm | extracted | met |
 | Wiring capacitance of INP against INN in the extracted TIA, magnitude of the difference over the mean (`input_cap_match`) | project | at most 1 | 0.307 | 0.307 | 0.307 | % | extracted | met |
@@ -141,9 +141,10 @@ loop leaves on it. It reads as follows.
 - The driver's gain and its own tanh at its limited swing into 100 fF give OUTP and OUTN.
 
 The model bench (model/characterise.py) sets every parameter at each corner from simulations of the blocks through
-the sign-off netlist, with the TIA extracted. The transimpedance and both poles come from a fit of the whole
-receiver's closed-loop response, the loop pole from the same fit, and the two swings from DC sweeps of la_stage and
-cml_driver. The bench checks both swings against the same levels in the whole receiver within 10 percent. The offset
+the sign-off netlist, with the TIA extracted. The loop pole is the lower -3 dB frequency of the whole receiver's
+closed-loop response, against its value at 20 MHz. The two poles keep the upper -3 dB frequency of that response,
+and their ratio and the gain are fitted to it from 20 MHz down to 10 dB below. The two swings come from DC sweeps of
+la_stage and cml_driver. The bench checks both swings against the same levels in the whole receiver within 10 percent. The offset
 comes from the loop state of the sample, the noise density from .noise, and the supply coupling from the receiver's
 response to VDD at 100 MHz, less the upper detector's own path.
 
@@ -157,7 +158,7 @@ response to VDD at 100 MHz, less the upper detector's own path.
 | vs_sat, la3 limited swing, differential | V | 0.813 | 0.91 | 0.673 | 0.837 |
 | vo_sat, driver limited swing into 100 fF, differential | V | 0.305 | 0.343 | 0.254 | 0.313 |
 | ztia, TIA transimpedance (limiter input) | kOhm | 13.63 | 15.38 | 14.9 | 11.72 |
-| ioff, input offset | nA | 2.2e-06 | 8e-07 | -4e-06 | 1.3e-06 |
+| ioff, input offset | fA | 2.17 | 0.805 | -3.98 | 1.31 |
 | inoise, input noise density | pA/rtHz | 2.33 | 2.64 | 2.11 | 2.32 |
 | gsup, supply conductance into the input | nS | -26.44 | -39 | -31.04 | -20.76 |
 | csup, supply capacitance into the input | fF | -1.08 | -1.08 | -1.08 | -1.07 |
@@ -200,8 +201,8 @@ and its baseline wander as about a sixth low.
 
 - There is no trim. The offset loop removes the offset of the chain and the average light, and it needs up to a few
   microseconds after power-up or a change of light before the eye opens.
-- The loop is AC coupling, so the data must be DC balanced over a few microseconds. Runs of more than about 15 equal
-  bits move the baseline, as the PRBS15 records show.
+- The loop is AC coupling with its corner below 1 MHz, so the data must be DC balanced. PRBS7 and PRBS15, with runs
+  of up to 15 equal bits, are tested. Longer runs and unbalanced codes are not.
 - There is no loss-of-signal detection, no output squelch and no power-down.
 - The macro does not bias or protect its detectors, and its inputs expect the two-detector arrangement above. One
   detector alone leaves the TIA's inputs unbalanced.
@@ -214,7 +215,6 @@ Every item that signoff/pending holds, with its reason:
 
 | Item | Reason |
 |---|---|
-| datasheet | not written yet (M3): every figure marked as model, schematic or extracted |
 | four_channel_array | not built yet (later work): four channels with shared bias, measured for crosstalk |
 | crossed_headroom_low_poly | unmet at a crossing outside the locked corners: ss, 1.71 V, 100 C with low poly and MIM leaves 0.008 V over VDSAT (TIA tails), because the constant-gm bias raises every tail current 1.65 times there; the bias mirror and the driver pair were widened for it, the tails were not (doc/crossed_corners.md) |
 | crossed_headroom_hot | unmet at crossings outside the locked corners: ff, sf and fs at 1.71 V and 100 C, and ff at 1.89 V and 0 C with high poly and MIM, leave 0.075 V to 0.099 V over VDSAT on the TIA's pair, cascodes and cancellation tail after three recorded attempts (doc/design_notes.md, doc/crossed_corners.md) |

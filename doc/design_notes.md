@@ -181,10 +181,10 @@ ngspice on the kit's corners unless an entry says otherwise.
   1 GHz much faster than two poles can. Fitting only within 6 dB of the peak brought the error to 1 % to 8 % (8 % at
   ss_hot), too close to the row's 10 %. The poles are now fitted with the -3 dB frequency held at the transistors'
   own and only their ratio free, down to 10 dB below the reference. The fit settles on two equal poles at every corner,
-  and the model's own AC reads within 0.12 % of the transistors.
+  and the model's own AC reads within 0.11 % of the transistors.
 - **Loop pole dragged by the roll-off.** In one fit over the whole band the loop pole moved with the fitted span
-  (0.71 MHz to 0.80 MHz at tt), because the misfit above 1 GHz pulled the gain. The gain and the loop pole are now
-  fitted below 100 MHz and the poles above 20 MHz, in turns.
+  (0.71 MHz to 0.80 MHz at tt), because the misfit above 1 GHz pulled the gain. Fitting the gain and the loop pole
+  below 100 MHz alone fixed that, until the fault below.
 - **Integrated noise plot not found.** ngspice numbers its plots across the whole run, so after several analyses the
   integrated noise sat in noise6, not noise2. The characterisation reads the plot that the noise analysis leaves
   current.
@@ -192,7 +192,14 @@ ngspice on the kit's corners unless an entry says otherwise.
   of one core at a 25 ps step bound. An XSPICE file source was faster but sets no breakpoints, and it needed 10 ps to
   agree. The repeating PWL stays, at a 50 ps bound, which gives the same width, skew and wander as 10 ps within
   1e-5 UI and 0.0005 uA.
-- **A wrong loop pole voided the whole model run.** With the integrating capacitors a hundred times too small the
-  model's eye never opens after the light step, and the acquisition judgement refused the record, so the run gave no
-  PRBS15 eye at all. A model eye that never opens after the step now reads acquire_opened = 0, and the PRBS15 row
-  judges it by its closed eye.
+- **A wrong loop pole voided the model run.** With the integrating capacitors a hundred times too small (the
+  integrator_cap_unit fault) the transistors' loop peaks near 18 MHz. The low-band fit put the loop pole at 244 MHz,
+  where the model's response has no upper -3 dB point against 20 MHz, and the acquisition judgement refused a record
+  whose eye never opens. The run gave no PRBS15 eye, so signoff did not count the fault as caught. The loop pole is
+  now the lower -3 dB frequency of the closed-loop response (0.57 MHz to 0.78 MHz on the design, beside the
+  stability bench's crossover of 0.61 MHz to 0.76 MHz, and 8 MHz to 13 MHz under the fault). The acquisition and
+  eye-long comparisons moved to a bench of their own, model_compare. The fault now closes the model's PRBS15 eye to
+  0 UI to 0.3 UI.
+- **Comparison bench not run by signoff.** signoff runs only the benches that a row uses, so model_compare was left
+  out of the sign-off run. It now carries two stretch rows of the project's: the model's eye on the eye-long bits and
+  its acquisition time.
