@@ -1,6 +1,9 @@
 * misty-lens acquisition after the light steps on with PRBS7 data
 .param vdd=1.8 light_on=10n stop=12.2u
 
+* tight truncation error in place of a fixed step bound (powerup bench)
+.options trtol=1
+
 .include receiver_bench.spice
 .include stimulus/prbs7_1g_repeat.spice
 Vsupply VDD 0 DC {vdd} SIN({vdd} 20m 100MEG)
@@ -24,10 +27,10 @@ let light_on_us = light_on_value*1e6
 print light_on_us
 set stop_time = $&stop_value
 
-* A 40 ps bound, twice the eye bench's, halves the run with the TIA extracted. At tt it gave the same figures
-* within 0.02 us and 0.0003 UI as 20 ps. The record is on a 10 ps grid, as in the powerup bench.
+* Steps follow the truncation error at trtol=1 with a 200 ps bound, as in the powerup bench. The record is on a
+* 10 ps grid.
 save outp outn xreceiver.canp xreceiver.cann
-tran 10p $stop_time 0 40p
+tran 10p $stop_time 0 200p
 linearize
 let vout = v(outp) - v(outn)
 let vcan = v(xreceiver.canp) - v(xreceiver.cann)

@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed by reading it against the specification before any circuit was drawn, and a second reading
 added three more cases (13 to 15). A later review of the first cut as built, and of the plan for the drawn TIA and
-the model, added cases 16 to 20, some of them confirmed on the schematic. Other figures in a failing case are hand
+the model, added cases 16 to 20, some of them confirmed on the schematic. A review of the plan for the four-channel
+array added cases 21 to 25, of which case 21 (the detector model) concerns every bench of the single channel too. Other figures in a failing case are hand
 estimates from those readings. The last column says whether the test or run that covers the case exists in the
 project today.
 
@@ -181,4 +182,16 @@ project today.
      - tests/test_prbs.py checks that the judged PRBS15 window holds both runs and the peak of the low-passed
        disparity for loop time constants of 100 to 1,000 bits. ``make eye-long`` at tt and ss_hot. The model
        bench judges one whole period after 8,000 settling bits, which tests/test_model.py checks.
+     - yes
+   * - 21
+     - The detector model's current sources were controlled by the optical node against the model's own VSS pin, at
+       80.4 mA/V, so any movement of the on-chip VSS read as light (1 mV is 80 uA). The single-channel benches tie
+       VSS to ground, which hid it. Behind the array's package, 5 mV of DC drop would read as -418 uA and rail every
+       offset loop.
+     - high
+     - Both sources are controlled by the optical node against the bench's ground (node 0). Their current and their
+       60 fF still hang from the rails of the tile, so the photocurrent returns through the package as in silicon.
+     - tests/test_detector.py lifts the detectors' VSS by 10 mV with 8 uA of light and finds both photocurrents
+       unchanged within 0.1 nA (the old model gave -796 uA). Every receiver row reproduced its figure on the new
+       model in the sign-off run.
      - yes

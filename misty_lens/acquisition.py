@@ -16,6 +16,7 @@ WINDOW_BITS = (1 << ORDER) - 1
 OPEN_UI = 0.6
 MAX_LATENCY_UI = 2.0
 SKEW_BITS = 1000
+POWERUP_OPEN_BITS = 4000  # bits the power-up record must hold after the opening, past the slowest loop time constant
 FIT_FROM = 0.9  # share of the loop state's change made before its fitted part
 FIT_SPAN = 2  # time constants that the record must hold after the fitted part begins
 FIT_SPREAD = 0.1  # largest standard error of the time constant, relative
@@ -111,9 +112,16 @@ def powerup(folder, rate):
     text, record = read_run(folder, "powerup.dat", ["vout"])
     light_on = logged_value(text, "light_on_us") * 1e-6
     reached = logged_value(text, "supply_1v71_us") * 1e-6
-    opened = opening_time(record["time"], record["vout"], rate, light_on)
+    time = record["time"]
+    opened = opening_time(time, record["vout"], rate, light_on)
+
+    # The record stops a fixed time after the ramp, so an eye that opens late is seen open only briefly.
+    held = int((time[-1] - opened) * rate)
+    if held < POWERUP_OPEN_BITS:
+        raise RecordError(f"the eye is judged open for only {held} bits before the record ends, fewer than {POWERUP_OPEN_BITS}")
+
     # The eye can open before VDD reaches 1.71 V, which counts as no wait at all.
-    return {"powerup_us": max(opened - reached, 0.0) * 1e6}
+    return {"powerup_us": max(opened - reached, 0.0) * 1e6, "powerup_open_bits": held}
 
 
 def acquire(folder, rate):

@@ -120,12 +120,25 @@ def test_inverted_acquire_folder_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_powerup_folder(tmp_path, capsys):
-    time, volts = opening_record(0.0, 1500, 2200, 2.2e-6)
+def powerup_folder(folder, open_bit, count):
+    time, volts = opening_record(0.0, open_bit, count, count * UNIT)
     log = "supply_1v71_us = 0.95\nlight_on_us = 0\n"
-    write_run(tmp_path, "powerup.dat", {"time": time, "vout": volts, "vcan": np.zeros_like(time)}, log)
+    write_run(folder, "powerup.dat", {"time": time, "vout": volts, "vcan": np.zeros_like(time)}, log)
+
+
+def test_powerup_folder(tmp_path, capsys):
+    powerup_folder(tmp_path, 1500, 5600)
     assert acquisition.main(["powerup", "--folder", str(tmp_path)]) == 0
-    assert printed(capsys)["powerup_us"] == pytest.approx(0.55, abs=0.002)
+    figures = printed(capsys)
+    assert figures["powerup_us"] == pytest.approx(0.55, abs=0.002)
+    assert figures["powerup_open_bits"] == pytest.approx(4100, abs=3)
+
+
+def test_powerup_open_too_briefly_fails(tmp_path, capsys):
+    # the same opening, seen open for 3,700 bits
+    powerup_folder(tmp_path, 1500, 5200)
+    assert acquisition.main(["powerup", "--folder", str(tmp_path)]) == 1
+    assert "open for only" in capsys.readouterr().err
 
 
 def test_garbled_and_truncated_records_fail(tmp_path):

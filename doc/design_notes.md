@@ -172,7 +172,27 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Power-up run stopped on "timestep too small".** With the TIA extracted the long runs took about 16 minutes of one
   core at a 20 ps step bound. 40 ps halved the acquire bench with the same figures within 0.07 us and 0.0003 UI at
   every corner, but in the power-up bench the solver gave up on the supply source during the ramp at every corner.
-  The power-up bench keeps 20 ps.
+  The power-up bench kept 20 ps.
+- **Power-up and acquisition timed out in CI.** At a fixed 20 ps bound the power-up run made 690,000 time points and
+  took 13 minutes of one core alone, and 20 minutes or more with the other sign-off runs sharing the cores, so it hit
+  its time-out at every corner on a clean clone. The step count was set by the bound, not by accuracy: the eye bench
+  at 20 ps made 16,172 points in 305 ns, one every 19 ps. Both benches now hold the truncation error seven times
+  tighter than the default (trtol=1) with a 200 ps bound. On the eye bench that gives 5,396 points and the same width,
+  height and skew as 20 ps (0.885 UI, 602 mV, 0.0003 UI). Looser truncation (trtol=2 or 3) and a 40 ps or 80 ps bound
+  at the default each lost 0.01 UI to 0.02 UI of eye width. In the long benches trtol=1 gave the 20 ps figures at tt
+  (power-up 2.211 us both) and within 0.011 us and 0.0001 UI of 40 ps in the acquisition at ss_cold. At ss_cold the
+  power-up reads 3.93 us against 3.79 us at 20 ps. There the eye widens through 0.6 UI slowly and stalls near 0.59 UI
+  for about 0.2 us, and the tighter-truncation record reads each window 0.005 UI to 0.015 UI narrower while the eye
+  opens (equal from 5.5 us on), which moves the opening by 0.14 us. A power-up run now takes about 4 minutes of one
+  core and an acquisition run about 5.5.
+- **Power-up record longer than its judgement needs.** The eye opens at most 4.9 us into the record and then widens
+  steadily as the loop settles (at tt 0.56 UI at 3 us, 0.80 UI at 4.6 us, 0.88 UI from 8 us on), so the last 4 us of
+  the 13 us record added nothing. The record now ends at 10 us, and the post script fails a run whose eye is judged
+  open for fewer than 4,000 bits before the end, longer than the slowest loop time constant under data (3.5 us at
+  ss_cold).
+- **KLU not used.** KLU cut the eye bench's time by about 13 %, but at a 40 ps bound it gave a record whose loop
+  state drifted 7.8 uA across the window, where the default solver drifted 0.001 uA. The device evaluation, not the
+  matrix solution, takes about 80 % of a time step here, so the solver was left as it is.
 
 ## Model and its characterisation
 
