@@ -190,7 +190,7 @@ def model_comparison():
         folder = model_folder(corner)
         lines.append(f"| -3 dB bandwidth (MHz) | {corner} | {number(logged(folder, 'model_bw_mhz'))} | "
                      f"{number(logged(folder, 'transistor_bw_mhz'))} | model bench, TIA extracted |")
-    for corner in ("tt", "ss_hot"):
+    for corner in CORNERS:
         folder = model_folder(corner, "model_compare")
         lines.append(f"| PRBS15 eye width over the eye-long bits (UI) | {corner} | "
                      f"{number(logged(folder, 'long_eye_width_ui'))} | "
