@@ -128,6 +128,26 @@ the lower -3 dB point, while the transistors' integrator has a gain of about 400
 transconductance changes as it steers the average light. Read the model's PRBS15 eye as about 0.01 UI optimistic
 and its baseline wander as about a sixth low.
 
+## Input range and detector bias
+
+The eye stays open to 0.6 UI at the 250 mV slice, at 1 Gb/s PRBS7 with the 20 mV supply ripple of the eye bench,
+over the range below at every locked corner. The average is limited by the cancellation pair, which can steer at most
+half of its tail (16.0 uA at ss_cold, 26.6 uA at ff_cold). The peak-to-peak is limited by the ripple that the upper
+detector's 60 fF couples in from VDD, 0.73 uA peak-to-peak at the input, and without it by the 250 mV slice against
+the transimpedance. Both peak-to-peak figures come from transients without device noise, beside 83.6 nA rms of input
+noise from .noise at ss_hot.
+
+| Figure | Value | Worst corner | Limited by |
+|---|---|---|---|
+| Largest average photocurrent per detector, 4 uA peak-to-peak | 16 uA | ss_cold | cancellation pair's half-tail |
+| Smallest peak-to-peak on 8 uA average, with ripple | 1.35 uA | ss_hot | supply ripple through the upper detector |
+| Smallest peak-to-peak on 8 uA average, no ripple | 0.41 uA | ff_cold | 250 mV slice against 812 kOhm |
+| Upper detector bias, VDD - V(INP), dark to largest average | 0.495 V to 0.547 V | | inputs held at 0.7 of VDD |
+| Lower detector bias, V(INN), dark to largest average | 1.191 V to 1.345 V | | inputs held at 0.7 of VDD |
+
+These figures come from `make input-range`, with the TIA extracted and the other blocks from their schematics.
+[Input range](input_range.md) holds every run at every corner, the limits per corner and the bias table.
+
 ## What the macro does not do
 
 - There is no trim. The offset loop removes the offset of the chain and the average light, and it needs up to a few
