@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSED := ss_fast_supply,ff_slow_supply,sf_hot,sf_cold,fs_hot,fs_cold,ss_low_passives,ff_high_passives
 
-.PHONY: all setup eye-typ eye-long crossed-corners test check layout layout-plot stimulus plots datasheet model-typ clean
+.PHONY: all setup eye-typ eye-long crossed-corners input-range corner-grid test check layout layout-plot stimulus plots datasheet model-typ clean
 
 all: eye-typ
 
@@ -26,20 +26,56 @@ setup: $(VENV)/.done
 	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
-eye-typ: setup
-	signoff sim signoff/misty_lens.toml eye --corner tt
+# one eye run at tt on the extracted TIA; the mismatch samples of eye_width_mismatch stay out
+eye-typ: setup layout
+	signoff sim signoff/misty_lens.toml eye --corner tt --samples 0 --out build/eye_typ
 
 # the model bench alone at tt: the blocks' parameters, then the model's AC, PRBS15 and acquisition runs
 model-typ: setup layout
 	signoff sim signoff/misty_lens.toml model --corner tt
 
-# PRBS15 across the period's wrap, about 6 minutes of one core per corner; recorded in doc/eye_long.md
+# PRBS15 across the period's wrap at every locked corner, 6 to 10 minutes of one core each; recorded in doc/eye_long.md
 eye-long: setup
-	signoff sim runs/eye_long.toml eye_long --corner tt,ss_hot -j 2 --out build/eye_long
+	signoff sim runs/eye_long.toml eye_long --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/eye_long
 
 # every short bench at the crossings of the specification's ranges; recorded in doc/crossed_corners.md
 crossed-corners: setup
 	signoff sim runs/crossed.toml ac stability supply startup eye offset --corner $(CROSSED) -j $(JOBS) --out build/crossed
+
+# ac, stability and startup at 60 crossings: every process and passive corner at both supply and temperature ends,
+# about 6 minutes on 3 cores, recorded in doc/crossed_corners.md
+corner-grid: setup
+	signoff sim runs/grid.toml ac stability startup -j 3 --out build/grid --at vdd=1.71,1.89 --at temp=0,100 \
+		--corner tt_rc_typ,tt_rc_low,tt_rc_high,ss_rc_typ,ss_rc_low,ss_rc_high,ff_rc_typ,ff_rc_low,ff_rc_high,sf_rc_typ,sf_rc_low,sf_rc_high,fs_rc_typ,fs_rc_low,fs_rc_high
+
+# the largest average and smallest peak-to-peak light with an open eye, coarse sweeps and then fine ones at each
+# corner's edge, about 30 minutes of two cores; recorded in doc/input_range.md
+RANGE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+RANGE_AVERAGES := 8,12,16,18,20,22,24,28,32
+RANGE_SWINGS := 4,3,2,1.7,1.4,1.2,1,0.7
+RANGE_QUIET_SWINGS := 4,1,0.6,0.45,0.35,0.3,0.25,0.18
+RANGE_SIM := signoff sim runs/input_range.toml input_range -j 2
+
+# A void run makes signoff sim exit 1 and counts as a closed eye, so only 2 (nothing run) stops here. The table
+# step fails on a missing or garbled run.
+input-range: setup layout
+	rm -rf build/input_range
+	mkdir -p build/input_range
+	$(RANGE_SIM) --corner $(RANGE_CORNERS) --at average_ua=$(RANGE_AVERAGES) --out build/input_range/average >build/input_range/average.txt || test $$? -eq 1
+	$(RANGE_SIM) --corner $(RANGE_CORNERS) --at swing_ua=$(RANGE_SWINGS) --out build/input_range/swing >build/input_range/swing.txt || test $$? -eq 1
+	$(RANGE_SIM) --corner $(RANGE_CORNERS) --at swing_ua=$(RANGE_QUIET_SWINGS) --at ripple_mv=0 --out build/input_range/quiet >build/input_range/quiet.txt || test $$? -eq 1
+	@for corner in $$(echo $(RANGE_CORNERS) | tr , ' '); do \
+		for sweep in average swing quiet; do \
+			points=$$($(VENV)/bin/python -m misty_lens.input_range refine build/input_range $$sweep $$corner) || exit 1; \
+			test -z "$$points" && continue; \
+			echo "== $$sweep at $$corner: $$points"; \
+			$(RANGE_SIM) --corner $$corner --at $$points --out build/input_range/$${sweep}_$$corner >build/input_range/$${sweep}_$$corner.txt; \
+			test $$? -le 1 || exit 1; \
+		done; \
+	done
+	signoff sim signoff/misty_lens.toml ac --corner $(RANGE_CORNERS) -j 2 --out build/input_range/ac >build/input_range/ac.txt
+	$(VENV)/bin/python -m misty_lens.input_range table build/input_range --corners $(RANGE_CORNERS) >build/input_range/input_range.md
+	cat build/input_range/input_range.md
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests

@@ -193,6 +193,14 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **KLU not used.** KLU cut the eye bench's time by about 13 %, but at a 40 ps bound it gave a record whose loop
   state drifted 7.8 uA across the window, where the default solver drifted 0.001 uA. The device evaluation, not the
   matrix solution, takes about 80 % of a time step here, so the solver was left as it is.
+- **Analyses ahead of the transient moved a marginal eye.** The first input range deck took the detector bias, the
+  steering and the AC response before the eye bench's operating points. The transient then started from another
+  solution within tolerance, can_scale at tt read 0.02562 V/uA instead of 0.02628, and the eye at 1 uA peak-to-peak
+  read 0.485 UI instead of 0.470 UI. The eye bench's analysis now runs first and unchanged, and the extra analyses
+  come after it.
+- **Nodes missing after the transient.** The transient's save list hid the nodes that the input range deck's later
+  operating point reads, and ngspice voided the run with "RHS invalid". The deck saves every node again before that
+  operating point.
 
 ## Model and its characterisation
 
