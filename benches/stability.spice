@@ -133,8 +133,11 @@ foreach light 0 99.5u
             let f1 = log10(real(frequency[k]))
             let fc = 10^(f0 + part * (f1 - f0))
           end
-          if 180 + phase < pm
-            let pm = 180 + phase
+          * cph can slip a whole turn across a sharp resonance, so the margin is folded into (-180, 180] deg
+          let margin = 180 + phase
+          let margin = margin - 360 * ceil((margin - 180) / 360)
+          if margin < pm
+            let pm = margin
           end
         end
         let k = k + 1

@@ -12,8 +12,10 @@ XR1 degen VSS VSS sky130_fd_pr__res_high_po W=1.41 L=15.5
 * cascode over XM2
 * wide for a low VGS
 XM3 pgate shift casc VSS sky130_fd_pr__nfet_01v8 W=128 L=1 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28
-* 0.4 V level shift, leaves XM2 0.2 V above VDSAT at ss_cold
-XR2 shift ngate VSS sky130_fd_pr__res_high_po W=1.41 L=70
+* level shift, leaves XM2 0.19 V above VDSAT at ss_cold
+* At L = 70 the mirror's XM4 kept 0.06 V over VDSAT at fs, 1.71 V, 100 C with low poly, and the current moved
+* 5.6 % between 1.71 V and 1.89 V. L = 60 gives 0.12 V there and 3.9 %.
+XR2 shift ngate VSS sky130_fd_pr__res_high_po W=1.41 L=60
 
 * PMOS mirror
 * low-Vt for headroom, short L for a fast start, wide for 0.1 V over VDSAT at 41 uA (ss, 100 C, low poly)

@@ -71,8 +71,11 @@ XC9 OUTP SENSE sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XC10 OUTN SENSE sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 * reference
-* 3/4 of VDD from four 80 kohm units (5.6 uA), so the cancellation pair's tail keeps 0.14 V over VDSAT at ss_cold
-XR11 VDD REF VSS sky130_fd_pr__res_high_po W=0.35 L=80
+* 0.73 of VDD from four units (5.5 uA), the top one 88 kohm, so the cancellation pair's tail keeps 0.108 V over
+* VDSAT at ss_hot. At 3/4 of VDD the lit offset loop at 1.71 V, 100 C and low poly failed the stability bench's
+* sign check once the bias held its current at 1.71 V, its return ratio turning over below 10 Hz. A lower output
+* common mode moves it clear.
+XR11 VDD REF VSS sky130_fd_pr__res_high_po W=0.35 L=88
 XR12 REF TAP1 VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR13 TAP1 TAP2 VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR14 TAP2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=80

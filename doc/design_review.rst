@@ -71,7 +71,9 @@ project today.
      - medium
      - The loop integrates, with its corner in that window at every corner.
      - Stability bench prints the loop crossover (small signal); ac bench prints Zt at 2 MHz against 20 MHz
-       (within 1 dB). The acquire bench prints the loop's time constant under data (0.68 us to 3.5 us).
+       (within 1 dB). The acquire bench prints the loop's time constant under data (0.68 us to 3.5 us). ``make
+       corner-grid`` runs both over the 60 crossings of the specification's ranges, where the crossover reaches
+       1.21 MHz with low poly and MIM at 0 C (open, in signoff/pending).
      - yes
    * - 8
      - A driver that clips at 1.2 uA referred to the input puts the 250 mV slice in the linear range, where supply
@@ -99,7 +101,8 @@ project today.
        unless it is insensitive to the supply.
      - low
      - The bias current moves less than 5 % between 1.71 V and 1.89 V.
-     - Startup bench at every corner with the 1 ms ramp, which also prints the supply sensitivity.
+     - Startup bench at every corner with the 1 ms ramp, which also prints the supply sensitivity, and over the
+       60 crossings of ``make corner-grid`` (3.9 % at worst, fs with low poly at 100 C).
      - yes
    * - 12
      - A model whose loop filter sits ahead of its tanh shows no standing error under clipping.
@@ -192,6 +195,6 @@ project today.
      - Both sources are controlled by the optical node against the bench's ground (node 0). Their current and their
        60 fF still hang from the rails of the tile, so the photocurrent returns through the package as in silicon.
      - tests/test_detector.py lifts the detectors' VSS by 10 mV with 8 uA of light and finds both photocurrents
-       unchanged within 0.1 nA (the old model gave -796 uA). Every receiver row reproduced its figure on the new
-       model in the sign-off run.
+       unchanged within 0.1 nA (the old model gave -796 uA). On the new model the eye bench at tt and ss_hot gave
+       the old figures to the last digit (0.885 UI and 601.92 mV, 0.865 UI and 678.21 mV).
      - yes

@@ -51,11 +51,11 @@ the customer's table. doc/datasheet.md gives every row with its minimum, typical
 | Noise (stretch) | at most 150 nA | 83.6 nA | ss_hot | ac | extracted |
 | Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 14 | eye | extracted |
 | Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye | extracted |
-| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.79 us | ss_cold | powerup | extracted |
-| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.39 us | ss_cold | acquire | extracted |
+| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.93 us | ss_cold | powerup | extracted |
+| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.40 us | ss_cold | acquire | extracted |
 | Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | 0.011 UI | tt | acquire | extracted |
 | Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.2e-6 uA | ss_hot | slow_ramp | extracted |
-| Offset loop time constant under data (project, reported) | none | 0.68 us to 3.52 us | ff_cold, ss_cold | acquire | extracted |
+| Offset loop time constant under data (project, reported) | none | 0.68 us to 3.51 us | ff_cold, ss_cold | acquire | extracted |
 | Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.124 V | ff_cold | offset | extracted |
 | Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 387 | ss_cold | offset | extracted |
 | Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset | extracted |
@@ -73,10 +73,15 @@ The transient eye has no device noise, because ngspice devices are silent in tra
 
 ![Eye at ss_hot](doc/eye_ss_hot.png) ![Transimpedance](doc/transimpedance.png)
 
-Runs outside CI are recorded with the command that made them. doc/eye_long.md holds the PRBS15 transistor eye
-across the pattern's wrap (`make eye-long`: 0.785 UI and -0.025 UI of skew at ss_hot, TIA extracted).
+Runs outside CI are recorded with the command that made them, failures too. doc/eye_long.md holds the PRBS15
+transistor eye across the pattern's wrap at the four locked corners (`make eye-long`: 0.785 UI at ss_hot and
+-0.026 UI of skew at tt, TIA extracted), and shows that the skew is the offset loop following the local density of
+ones. doc/input_range.md holds the light over which the eye stays open (`make input-range`: up to 16 uA of average and
+down to 1.35 uA peak-to-peak per detector, worst corner) and the detectors' DC bias.
 doc/crossed_corners.md holds every short bench at eight crossings of the specification's ranges (`make
-crossed-corners`), where the headroom rule misses at five of them. Those misses stand in signoff/pending.
+crossed-corners`), where the headroom rule misses at five of them, and the ac, stability and startup benches over
+the whole grid of 60 crossings (`make corner-grid`), where the offset loop's crossover reaches 1.21 MHz against the
+project's 1 MHz with low poly and MIM at 0 C. Those misses stand in signoff/pending.
 
 ## The drawn TIA
 
@@ -105,18 +110,19 @@ make eye-typ     # Python environment, then the 1 Gb/s eye at tt, with its figur
 make check       # measurement tests, the TIA layout, signoff run on every configuration, then the pending list
 ```
 
-`make eye-typ` creates a virtual environment in .venv with numpy and scipy and runs the eye bench through
-`signoff sim` at the typical corner. `make check` is what CI runs (through .ci/run, which also installs the system
-packages it needs). It takes about 20 minutes on 8 cores, most of it the power-up and acquisition runs, which take
-up to 18 minutes of one core each with the TIA extracted. The model bench takes about a minute and a half of one
-core at each corner.
+`make eye-typ` creates a virtual environment in .venv with numpy and scipy, draws the TIA (the eye bench simulates
+its extraction) and runs the eye bench once through `signoff sim` at the typical corner, without the mismatch samples
+of the eye rows. On a clean clone with an empty HOME it took 49 s, most of it the Python packages. `make check` is
+what CI runs (through .ci/run, which also installs the system packages it needs). @@CHECK_TIME@@
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the TIA into build/layout/tia.gds |
 | `make layout-plot` | redraws doc/tia_layout.png from it (KLayout's Python module) |
-| `make eye-long` | the PRBS15 transistor eye at tt and ss_hot, about 6 minutes of one core each (doc/eye_long.md) |
+| `make eye-long` | the PRBS15 transistor eye at the four locked corners, 6 to 10 minutes of one core each (doc/eye_long.md) |
 | `make crossed-corners` | every short bench at the crossed corners of runs/crossed.toml (doc/crossed_corners.md) |
+| `make corner-grid` | ac, stability and startup at all 60 crossings of process, passives, supply and temperature in runs/grid.toml, about 6 minutes of three cores (doc/crossed_corners.md) |
+| `make input-range` | the largest average and the smallest peak-to-peak light with an open eye at the four locked corners, and the detectors' DC bias, about 30 minutes of two cores (doc/input_range.md) |
 | `make model-typ` | the model bench alone at tt: block simulations, the fitted parameters and the model's runs |
 | `make plots` | redraws the pictures in doc/ from the last sign-off run (matplotlib) |
 | `make datasheet` | the pictures, then doc/datasheet.md from the last sign-off run and the eye-long record |
@@ -155,22 +161,26 @@ doc/design_review.rst keeps the findings of the design reviews with the run that
 | benches/offset.spice | residual_offset_ua, open_loop_offset_ua, headroom_v, steered_fraction, ota_gain | 20 samples at 4 corners |
 | benches/stability.spice | tia_pm_deg, tia_cm_pm_deg, loop_pm_deg, loop_fc_mhz | 4 corners |
 | benches/startup.spice | startup_us, with the conducting-state checks | 1 us and 1 ms ramps at 4 corners |
-| benches/powerup.spice | powerup_us: 1 us ramp with light, data and ripple on, 13 us | 4 corners |
+| benches/powerup.spice | powerup_us: 1 us ramp with light, data and ripple on, 10 us, open for at least the last 4,000 bits | 4 corners |
 | benches/acquire.spice | acquire_us, crossing_skew_ui of the last 1,000 bits, loop_tau_us: light steps on with data, 12 us | 4 corners |
 | benches/slow_ramp.spice | slow_ramp_error_ua: 1 ms ramp with steady light | 4 corners |
 | benches/tia_ac.spice (tia.toml) | zt_min_dbohm at the TIA's outputs, detectors at its inputs, la1 as its load | 4 corners, TIA extracted |
 | misty_lens/capacitance.py (tia.toml) | input and output capacitance mismatch of the extracted TIA | once |
-| benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | tt and ss_hot, by hand |
+| benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | 4 corners, by hand |
 | model/characterise.py (command bench model) | bw_error_pct, eye_width_prbs15_ui, baseline_wander_mv, and the comparison figures | 4 corners |
 | model/characterise.py (command bench model_compare) | the model on the eye-long bits (long_eye_width_ui, skew, wander) and after a light step (acquire_us, loop_tau_us) | 4 corners |
 
 The eye benches drive PRBS7 (benches/stimulus, written by misty_lens/prbs.py) through the detector models with
-100 ps edges, 6 uA to 10 uA per detector, starting at the 8 uA average, with 20 mV at 100 MHz on VDD. The post script
+100 ps edges, 6 uA to 10 uA per detector, starting at the 8 uA average, with 20 mV at 100 MHz on VDD. The detector
+models (benches/detector.spice) are controlled by the optical node against the bench's ground and hang from the
+receiver's own VDD and VSS, so a movement of either rail is never read as light (tests/test_detector.py). The post script
 misty_lens/eye.py judges the last 127 of 300 bits. It finds the latency from the positive correlation with the sent
 bits, so an inverted output reads as a closed eye, and it voids the run (exits non-zero) on a record shorter than its
 window, on a transient operating point, or on a loop drift above 0.02 uA referred to the input across the window.
 The power-up and acquisition benches use a PRBS7 period that ngspice repeats, and misty_lens/acquisition.py judges
-every 127-bit window of their records in the same way.
+every 127-bit window of their records in the same way. Their time step follows the truncation error, held seven
+times tighter than ngspice's default, under a 200 ps bound, which gives the eye bench's 20 ps figures with a third of
+the time points (doc/design_notes.md).
 
 The offset bench names no device, because the extraction renumbers the TIA's devices. It writes ngspice's device
 table (`show`) after each operating point, and misty_lens/headroom.py takes the smallest VDS - VDSAT over every
@@ -213,5 +223,5 @@ transistor eye-long record and with the acquire bench.
 
 ## Not built yet
 
-The four-channel array is later work and stands in signoff/pending, with the crossed corners where the headroom rule
-is not met.
+The four-channel array is later work and stands in signoff/pending, with the crossings outside the locked corners
+where the headroom rule or the offset loop's crossover is not met.

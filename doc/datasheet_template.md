@@ -53,8 +53,13 @@ constant-gm beta multiplier biases every tail, so gm tracks the poly load resist
 | Supply ramp | 1 us to 1 ms from 0 V |
 
 The sign-off corners are tt (1.80 V, 27 C); ss_hot and ss_cold (1.71 V, 100 C and 0 C, high poly and MIM);
-ff_cold (1.89 V, 0 C, low poly and MIM). doc/crossed_corners.md records the short benches at eight crossings beyond
-them.
+ff_cold (1.89 V, 0 C, low poly and MIM). Beyond them, the ac, stability and startup benches run over the whole grid of
+the ranges (five process corners, three passive corners, both supplies and both temperatures, 60 crossings, `make
+corner-grid`), and every short bench at eight of those crossings (`make crossed-corners`), with the TIA extracted.
+Every row holds over the grid except the offset loop's crossover, which reaches 1.21 MHz against the project's 1 MHz
+with low poly and MIM at 0 C (and with it Zt(20 MHz) - Zt(2 MHz) reaches +1.23 dB against 1 dB at two crossings), and
+the headroom rule at five of the eight crossings. [Crossed corners](crossed_corners.md) gives
+every crossing.
 
 ## Performance
 

@@ -34,6 +34,12 @@ ngspice on the kit's corners unless an entry says otherwise.
   the PMOS mirror (W = 64) kept only 0.04 V over VDSAT at 1.71 V, so the current moved 5.8 % between 1.71 V and
   1.89 V and the start-up row failed at that crossing. The mirror went to W = 128 and the output branch to W = 512,
   which gives 4.6 % there and a start-up of 0.85 us to 0.90 us.
+- **Supply sensitivity of 5.6 % at fs, 100 C with low poly.** The whole corner grid found one more crossing where the
+  start-up row failed on its supply rule. Slow PMOS put the mirror's VDSAT at 0.26 V, and the 0.56 V level shift of
+  XR2 on top of the NMOS diode left XM4 only 0.32 V of VSD at 1.71 V. XR2 went from L = 70 to L = 60, which leaves
+  XM4 0.12 V over VDSAT there and the current moving 3.9 %, and keeps XM2 0.19 V over VDSAT at ss_cold. L = 50 gave
+  2.9 %, but the bandwidth at that crossing fell to 602 MHz. The bias current at 1.71 V rises 2 % to 4 % with
+  either, which tipped the offset loop below (offset integrator).
 
 ## Limiter and driver
 
@@ -101,6 +107,23 @@ ngspice on the kit's corners unless an entry says otherwise.
 
 ## Offset integrator
 
+- **Lit offset loop at its sign edge at 1.71 V, 100 C with low poly.** With 8 uA steered at ss and fs, low poly,
+  1.71 V and 100 C the integrator's outputs sit 0.185 V apart, and the 2 % to 4 % more bias current of the start-up
+  fix above turned the loop's return ratio at 1 Hz from 1.0e5 at -7 deg to 5.8e5 at -141 deg, so the stability
+  bench's sign check failed it (margin 0). XR2 at L = 65, which moves the current half as much, failed the same way
+  at fs. The eye at those crossings stayed open and settled (0.85 UI, 0.009 uA of drift), so the loop turns over
+  below 10 Hz rather than oscillating. The reference went from 3/4 to 0.73 of VDD (top resistor 88 kohm). 0.741
+  still failed, 0.736 and 0.732 passed. It costs 19 mV of the cancellation tail's headroom at ss_hot, whose smallest
+  VDS - VDSAT over 20 samples falls from 0.127 V to 0.108 V.
+- **Offset loop crossover of 1.21 MHz with low poly and MIM.** At 0 C with low poly and MIM the loop's crossover
+  reaches 1.00 MHz to 1.21 MHz (ss, 1.89 V worst) against the project's 1 MHz, and Zt(20 MHz) - Zt(2 MHz) reaches
+  +1.04 dB and +1.23 dB at two of those crossings. The crossover follows 1/RC of the integrator's passives: low poly
+  and MIM add about 30 %, slow transistors 15 %, cold 18 % and the high supply 7 %. The grid spans 0.35 MHz to 1.21
+  MHz, a ratio of 3.4 inside the window's 5, so only a slower loop can centre it. Arms of 1.8 Mohm met the grid
+  (0.27 MHz to 0.94 MHz), and 1.7 Mohm reached 0.99 MHz, but either lengthens the loop's time constant under data
+  at ss_cold to 4.1 us to 4.3 us, which the acquire bench's 12.2 us record can no longer fit, and power-up grows to
+  4.8 us. The time constant at ss_cold scales as the inverse of the crossover, so every uniform slowing fails one
+  side or the other. The crossings stay listed in signoff/pending.
 - **Common-mode error pair in triode**, as in the TIA. The loads and mirror diodes are pfet_01v8_lvt.
 - **CANP load 0.08 V over VDSAT with 8 uA steered at ss_cold.** The reference went from 4/5 to 3/4 of VDD and the
   loads from 16 um to 32 um (0.21 V now).
@@ -138,6 +161,10 @@ ngspice on the kit's corners unless an entry says otherwise.
   below about 10 MHz (0.015 at 1 Hz), so the sign check failed a healthy loop. The bench holds the pair's gates with
   1 F while it measures the TIA loops. The offset loop is three decades slower, and its own measurement runs without
   the hold.
+- **Integrator common-mode margin of 452 deg to 456 deg.** At 1.71 V, 100 C with low poly the opened common-mode loop
+  of the integrator has a lightly damped resonance near 55 kHz, and ngspice's continuous phase slipped a whole turn
+  across it, so the bench printed the real 92 deg to 96 deg plus 360. The offset loop's row takes the lower of two
+  margins, so a slipped turn could have hidden a failing one. Each margin is now folded into -180 deg to 180 deg.
 - **Hand runs at 1.71 V ran at 1.8 V.** The deck's default `.param vdd=1.8` overrode a wrapper's value placed before
   the include, because the last `.param` wins. Wrappers put their parameters after the include.
 

@@ -17,10 +17,10 @@ minutes of one core at tt and ss_hot and 9 minutes at ss_cold and ff_cold on a s
 
 | Corner | Eye width | Eye height | Crossing skew | Loop wander (p-p, at the input) | Supply current |
 |---|---|---|---|---|---|
-| tt | 0.800 UI | 601 mV | -0.026 UI | 0.84 uA | 6.56 mA |
-| ss_hot | 0.785 UI | 678 mV | -0.025 UI | 0.64 uA | 6.31 mA |
-| ss_cold | 0.810 UI | 500 mV | -0.020 UI | 0.55 uA | 4.86 mA |
-| ff_cold | 0.800 UI | 613 mV | -0.018 UI | 0.99 uA | 7.87 mA |
+| tt | 0.800 UI | 602 mV | -0.026 UI | 0.84 uA | 6.56 mA |
+| ss_hot | 0.785 UI | 679 mV | -0.025 UI | 0.64 uA | 6.33 mA |
+| ss_cold | 0.810 UI | 500 mV | -0.020 UI | 0.55 uA | 4.87 mA |
+| ff_cold | 0.800 UI | 613 mV | -0.018 UI | 0.99 uA | 7.88 mA |
 
 Every corner meets 0.6 UI and the project's 0.03 UI on the crossing skew. The margin on the skew is smallest at tt,
 0.004 UI. The CI eye on PRBS7 reads 0.865 UI to 0.885 UI with a skew under 0.004 UI, so the PRBS15 record is about
@@ -57,7 +57,9 @@ The evidence, with the source of each figure:
 | Synthetic PRBS15 records over the same window, through misty_lens/eye.py | zero skew reads 0.0000 UI, a rising delay of 0.02 UI reads +0.0200 UI, a 20 mV offset on a 2 V/UI edge reads -0.0200 UI | measurement |
 
 The segment split, the frozen loop and the level sweep were one-off runs through `signoff sim` at the corners named,
-on the records and decks above, and their scripts are not kept in the tree.
+and their scripts are not kept in the tree. They were made on the design before the bias level shift and the
+integrator's reference moved for the corner grid (doc/crossed_corners.md). The eye-long records of that design
+agree with the table above within 0.0004 UI of skew, 0.02 uA of wander and 2 mV of height, at the same widths.
 
 Freezing the loop takes the skew away and gives back the PRBS7 eye width, so the loop is the cause and the rest of
 the chain adds nothing measurable. The limited levels match to 0.02 %, so an asymmetry of la3 is not what the loop
