@@ -147,8 +147,8 @@ noise from .noise at ss_hot.
 | Largest average photocurrent per detector, 4 uA peak-to-peak | 16 uA | ss_cold | cancellation pair's half-tail |
 | Smallest peak-to-peak on 8 uA average, with ripple | 1.35 uA | ss_hot | supply ripple through the upper detector |
 | Smallest peak-to-peak on 8 uA average, no ripple | 0.41 uA | ff_cold | 250 mV slice against 812 kOhm |
-| Upper detector bias, VDD - V(INP), dark to largest average | 0.495 V to 0.547 V | | inputs held at 0.7 of VDD |
-| Lower detector bias, V(INN), dark to largest average | 1.191 V to 1.345 V | | inputs held at 0.7 of VDD |
+| Upper detector bias, VDD - V(INP), dark to largest average | 0.494 V to 0.547 V | | inputs held at 0.7 of VDD |
+| Lower detector bias, V(INN), dark to largest average | 1.191 V to 1.346 V | | inputs held at 0.7 of VDD |
 
 These figures come from `make input-range`, with the TIA extracted and the other blocks from their schematics.
 [Input range](input_range.md) holds every run at every corner, the limits per corner and the bias table.

@@ -35,7 +35,7 @@ There are three sweeps at each corner. The average rises from 8 uA with 4 uA pea
 misty_lens/input_range.py places fine points between each corner's last open run and its first closed one, no further
 apart than 4.5 % of the open value, and its table step fails if any limit is left wider than 5 %. A limit is the last
 open run before the first closed one, counted outwards from the eye bench's light. The whole target runs 137 eye runs
-and four ac runs in about 31 minutes on two cores:
+and four ac runs in 31 to 41 minutes of two cores on a shared machine:
 
 ```
 make input-range
@@ -56,7 +56,7 @@ Made by `make input-range`, TIA extracted, the rest schematic.
 |---|---|---|---|---|---|---|
 | tt | 22 | 22.667 | 1.2 | 1.15 | 0.287 | 0.275 |
 | ss_hot | 20.667 | 21.333 | 1.35 | 1.3 | 0.275 | 0.263 |
-| ss_cold | 16 | 16.667 | 1.2 | 1.15 | 0.25 | 0.24 |
+| ss_cold | 16 | 16.667 | 1.2 | 1.15 | 0.24 | 0.23 |
 | ff_cold | 27 | 28 | 1.25 | 1.2 | 0.41 | 0.39 |
 
 The largest average is 16 uA (ss_cold), the smallest peak-to-peak is 1.35 uA (ss_hot), and without the ripple it is
@@ -76,8 +76,8 @@ further up the output no longer crosses zero.
 
 On the way, the integrator's output PMOS on OUTP leaves saturation. As the average rises it becomes the device with
 the smallest VDS - VDSAT of the receiver (its VSD is VDD minus the integrator's OUTP in the table), and its margin
-falls under the 0.1 V of the project's headroom rule between 8 uA and 12 uA at ss_hot, 12 uA and 16 uA at ss_cold, 16
-uA and 18 uA at tt and 20 uA and 22 uA at ff_cold. At tt, ss_hot and ff_cold it turns negative before the pair runs
+falls under the 0.1 V of the project's headroom rule between 12 uA and 16 uA at ss_hot, 12 uA and 16 uA at ss_cold, 16
+uA and 18 uA at tt and 22 uA and 24 uA at ff_cold. At tt, ss_hot and ff_cold it turns negative before the pair runs
 out, with the eye still open, because the loop only needs gain enough to hold its state, which the drift rule checks.
 The headroom rule itself applies to the dark and 8 uA operating points alone.
 
@@ -88,9 +88,9 @@ slice and the ripple are taken at 8 uA, the noise in the dark.
 
 | Corner | Transimpedance at 20 MHz (kOhm) | 250 mV slice at the input (uA) | 20 mV ripple at the input (uA peak) | Input noise (nA rms) | Smallest peak-to-peak (uA) | Smallest peak-to-peak, no ripple (uA) |
 |---|---|---|---|---|---|---|
-| tt | 1290 | 0.194 | 0.363 | 73.8 | 1.2 | 0.287 |
-| ss_hot | 1513 | 0.165 | 0.363 | 83.6 | 1.35 | 0.275 |
-| ss_cold | 1574 | 0.159 | 0.363 | 66.7 | 1.2 | 0.25 |
+| tt | 1292 | 0.194 | 0.363 | 73.8 | 1.2 | 0.287 |
+| ss_hot | 1519 | 0.165 | 0.363 | 83.6 | 1.35 | 0.275 |
+| ss_cold | 1577 | 0.159 | 0.363 | 66.7 | 1.2 | 0.24 |
 | ff_cold | 812 | 0.308 | 0.363 | 73.3 | 1.25 | 0.41 |
 
 The 250 mV slice seen at the input is 250 mV over the small-signal transimpedance, 0.16 uA to 0.31 uA. Without ripple
@@ -117,13 +117,13 @@ corner's limit in the table above.
 
 | Corner | Upper, dark (V) | Upper, 8 uA (V) | Upper, largest average (V) | Lower, dark (V) | Lower, 8 uA (V) | Lower, largest average (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.526 | 0.526 | 0.527 | 1.274 | 1.274 | 1.273 |
-| ss_hot | 0.495 | 0.496 | 0.497 | 1.215 | 1.214 | 1.213 |
+| tt | 0.525 | 0.525 | 0.527 | 1.275 | 1.275 | 1.273 |
+| ss_hot | 0.494 | 0.495 | 0.497 | 1.216 | 1.215 | 1.213 |
 | ss_cold | 0.518 | 0.518 | 0.519 | 1.192 | 1.192 | 1.191 |
-| ff_cold | 0.545 | 0.545 | 0.547 | 1.345 | 1.345 | 1.343 |
+| ff_cold | 0.544 | 0.544 | 0.547 | 1.346 | 1.346 | 1.343 |
 
-The TIA holds both inputs near 0.7 of VDD, so the upper detector gets about 0.3 of VDD (0.495 V to 0.547 V) and the
-lower one 0.7 of VDD (1.191 V to 1.345 V). Light moves neither by more than 2 mV, because the offset loop takes the
+The TIA holds both inputs near 0.7 of VDD, so the upper detector gets about 0.3 of VDD (0.494 V to 0.547 V) and the
+lower one 0.7 of VDD (1.191 V to 1.346 V). Light moves neither by more than 2 mV, because the offset loop takes the
 average out at the inputs, so RF carries no DC. The bench's detectors are fixed current sources with a fixed 60 fF. A
 real MSM detector's responsivity and capacitance depend on its bias, so the two detectors of a real pair, at about 0.5
 V and 1.25 V, would differ in both, which the bench does not show.
@@ -140,96 +140,96 @@ point.
 
 | Corner | Average (uA) | Peak-to-peak (uA) | Eye width (UI) | Steered share | Smallest VDS - VDSAT (V) | Integrator OUTP (V) | Eye |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 4 | 0.885 | 0.37 | 0.183 | 1.446 | open |
-| tt | 12 | 4 | 0.885 | 0.55 | 0.161 | 1.499 | open |
-| tt | 16 | 4 | 0.885 | 0.73 | 0.102 | 1.556 | open |
-| tt | 18 | 4 | 0.885 | 0.82 | 0.069 | 1.587 | open |
-| tt | 20 | 4 | 0.885 | 0.91 | 0.030 | 1.623 | open |
-| tt | 22 | 4 | 0.880 | 1.00 | -0.054 | 1.695 | open |
-| tt | 22.667 | 4 | void | 1.00 | -0.624 | 1.793 | closed (void: the loop state drifts 0.5113 uA across the window, more than 0.02 uA) |
-| tt | 23.333 | 4 | void | 1.00 | -0.643 | 1.794 | closed (void: the loop state drifts 6.8400 uA across the window, more than 0.02 uA) |
-| tt | 24 | 4 | void | 1.00 | -0.643 | 1.794 | closed (void: the loop state drifts 16.6881 uA across the window, more than 0.02 uA) |
-| tt | 28 | 4 | void | 1.00 | -0.643 | 1.794 | closed (void: the record does not cross zero in its window) |
-| tt | 32 | 4 | void | 1.00 | -0.643 | 1.794 | closed (void: the record does not cross zero in its window) |
-| ss_hot | 8 | 4 | 0.865 | 0.39 | 0.150 | 1.398 | open |
-| ss_hot | 12 | 4 | 0.865 | 0.58 | 0.094 | 1.461 | open |
-| ss_hot | 16 | 4 | 0.865 | 0.77 | 0.023 | 1.528 | open |
-| ss_hot | 18 | 4 | 0.865 | 0.87 | -0.016 | 1.563 | open |
-| ss_hot | 20 | 4 | 0.865 | 0.96 | -0.068 | 1.605 | open |
-| ss_hot | 20.667 | 4 | 0.865 | 0.99 | -0.108 | 1.632 | open |
-| ss_hot | 21.333 | 4 | void | 1.00 | -0.613 | 1.703 | closed (void: the loop state drifts 0.2340 uA across the window, more than 0.02 uA) |
-| ss_hot | 22 | 4 | void | 1.00 | -0.622 | 1.703 | closed (void: the loop state drifts 158.5656 uA across the window, more than 0.02 uA) |
-| ss_hot | 24 | 4 | void | 1.00 | -0.622 | 1.703 | closed (void: the record does not cross zero in its window) |
-| ss_hot | 28 | 4 | void | 1.00 | -0.622 | 1.703 | closed (void: the record does not cross zero in its window) |
-| ss_hot | 32 | 4 | void | 1.00 | -0.622 | 1.703 | closed (void: the record does not cross zero in its window) |
-| ss_cold | 8 | 4 | 0.870 | 0.50 | 0.208 | 1.394 | open |
-| ss_cold | 12 | 4 | 0.870 | 0.75 | 0.139 | 1.459 | open |
-| ss_cold | 16 | 4 | 0.865 | 0.99 | 0.024 | 1.567 | open |
-| ss_cold | 16.667 | 4 | void | 1.00 | -0.519 | 1.704 | closed (void: the loop state drifts 0.0392 uA across the window, more than 0.02 uA) |
-| ss_cold | 17.333 | 4 | void | 1.00 | -0.615 | 1.705 | closed (void: the loop state drifts 1.6069 uA across the window, more than 0.02 uA) |
-| ss_cold | 18 | 4 | void | 1.00 | -0.622 | 1.705 | closed (void: the loop state drifts 9.8090 uA across the window, more than 0.02 uA) |
+| tt | 8 | 4 | 0.885 | 0.37 | 0.184 | 1.414 | open |
+| tt | 12 | 4 | 0.885 | 0.55 | 0.184 | 1.468 | open |
+| tt | 16 | 4 | 0.885 | 0.73 | 0.132 | 1.526 | open |
+| tt | 18 | 4 | 0.885 | 0.82 | 0.099 | 1.557 | open |
+| tt | 20 | 4 | 0.885 | 0.91 | 0.060 | 1.594 | open |
+| tt | 22 | 4 | 0.880 | 1.00 | -0.033 | 1.676 | open |
+| tt | 22.667 | 4 | void | 1.00 | -0.622 | 1.793 | closed (void: the loop state drifts 0.4550 uA across the window, more than 0.02 uA) |
+| tt | 23.333 | 4 | void | 1.00 | -0.643 | 1.793 | closed (void: the loop state drifts 8.2601 uA across the window, more than 0.02 uA) |
+| tt | 24 | 4 | void | 1.00 | -0.643 | 1.793 | closed (void: the loop state drifts 23.8801 uA across the window, more than 0.02 uA) |
+| tt | 28 | 4 | void | 1.00 | -0.643 | 1.793 | closed (void: the record does not cross zero in its window) |
+| tt | 32 | 4 | void | 1.00 | -0.643 | 1.793 | closed (void: the record does not cross zero in its window) |
+| ss_hot | 8 | 4 | 0.865 | 0.39 | 0.131 | 1.369 | open |
+| ss_hot | 12 | 4 | 0.865 | 0.58 | 0.123 | 1.433 | open |
+| ss_hot | 16 | 4 | 0.865 | 0.77 | 0.051 | 1.501 | open |
+| ss_hot | 18 | 4 | 0.865 | 0.87 | 0.010 | 1.538 | open |
+| ss_hot | 20 | 4 | 0.865 | 0.96 | -0.045 | 1.585 | open |
+| ss_hot | 20.667 | 4 | 0.860 | 0.99 | -0.084 | 1.616 | open |
+| ss_hot | 21.333 | 4 | void | 1.00 | -0.609 | 1.702 | closed (void: the loop state drifts 0.2555 uA across the window, more than 0.02 uA) |
+| ss_hot | 22 | 4 | void | 1.00 | -0.622 | 1.702 | closed (void: the loop state drifts 45.0413 uA across the window, more than 0.02 uA) |
+| ss_hot | 24 | 4 | void | 1.00 | -0.622 | 1.702 | closed (void: the record does not cross zero in its window) |
+| ss_hot | 28 | 4 | void | 1.00 | -0.622 | 1.702 | closed (void: the record does not cross zero in its window) |
+| ss_hot | 32 | 4 | void | 1.00 | -0.622 | 1.702 | closed (void: the record does not cross zero in its window) |
+| ss_cold | 8 | 4 | 0.870 | 0.50 | 0.191 | 1.364 | open |
+| ss_cold | 12 | 4 | 0.870 | 0.75 | 0.168 | 1.430 | open |
+| ss_cold | 16 | 4 | 0.865 | 0.99 | 0.048 | 1.544 | open |
+| ss_cold | 16.667 | 4 | void | 1.00 | -0.516 | 1.704 | closed (void: the loop state drifts 0.0439 uA across the window, more than 0.02 uA) |
+| ss_cold | 17.333 | 4 | void | 1.00 | -0.615 | 1.705 | closed (void: the loop state drifts 1.2266 uA across the window, more than 0.02 uA) |
+| ss_cold | 18 | 4 | void | 1.00 | -0.622 | 1.705 | closed (void: the loop state drifts 5.6613 uA across the window, more than 0.02 uA) |
 | ss_cold | 20 | 4 | void | 1.00 | -0.624 | 1.705 | closed (void: the record does not cross zero in its window) |
 | ss_cold | 22 | 4 | void | 1.00 | -0.624 | 1.705 | closed (void: the record does not cross zero in its window) |
 | ss_cold | 24 | 4 | void | 1.00 | -0.624 | 1.705 | closed (void: the record does not cross zero in its window) |
 | ss_cold | 28 | 4 | void | 1.00 | -0.624 | 1.705 | closed (void: the record does not cross zero in its window) |
 | ss_cold | 32 | 4 | void | 1.00 | -0.624 | 1.705 | closed (void: the record does not cross zero in its window) |
-| ff_cold | 8 | 4 | 0.890 | 0.30 | 0.144 | 1.496 | open |
-| ff_cold | 12 | 4 | 0.890 | 0.45 | 0.144 | 1.540 | open |
-| ff_cold | 16 | 4 | 0.890 | 0.60 | 0.144 | 1.585 | open |
-| ff_cold | 18 | 4 | 0.890 | 0.68 | 0.130 | 1.609 | open |
-| ff_cold | 20 | 4 | 0.890 | 0.75 | 0.104 | 1.634 | open |
-| ff_cold | 22 | 4 | 0.895 | 0.83 | 0.076 | 1.660 | open |
-| ff_cold | 24 | 4 | 0.895 | 0.90 | 0.045 | 1.689 | open |
-| ff_cold | 25 | 4 | 0.895 | 0.94 | 0.026 | 1.707 | open |
-| ff_cold | 26 | 4 | 0.895 | 0.97 | 0.000 | 1.730 | open |
-| ff_cold | 27 | 4 | 0.885 | 1.00 | -0.192 | 1.849 | open |
-| ff_cold | 28 | 4 | void | 1.00 | -0.647 | 1.883 | closed (void: the loop state drifts 17.1002 uA across the window, more than 0.02 uA) |
-| ff_cold | 32 | 4 | void | 1.00 | -0.647 | 1.883 | closed (void: the record does not cross zero in its window) |
+| ff_cold | 8 | 4 | 0.890 | 0.30 | 0.144 | 1.463 | open |
+| ff_cold | 12 | 4 | 0.890 | 0.45 | 0.144 | 1.507 | open |
+| ff_cold | 16 | 4 | 0.890 | 0.60 | 0.144 | 1.553 | open |
+| ff_cold | 18 | 4 | 0.890 | 0.68 | 0.144 | 1.577 | open |
+| ff_cold | 20 | 4 | 0.890 | 0.75 | 0.136 | 1.602 | open |
+| ff_cold | 22 | 4 | 0.895 | 0.83 | 0.108 | 1.628 | open |
+| ff_cold | 24 | 4 | 0.895 | 0.90 | 0.076 | 1.658 | open |
+| ff_cold | 25 | 4 | 0.895 | 0.94 | 0.057 | 1.677 | open |
+| ff_cold | 26 | 4 | 0.895 | 0.97 | 0.030 | 1.701 | open |
+| ff_cold | 27 | 4 | 0.885 | 1.00 | -0.169 | 1.840 | open |
+| ff_cold | 28 | 4 | void | 1.00 | -0.646 | 1.882 | closed (void: the loop state drifts 10.8921 uA across the window, more than 0.02 uA) |
+| ff_cold | 32 | 4 | void | 1.00 | -0.647 | 1.882 | closed (void: the record does not cross zero in its window) |
 
 ### Peak-to-peak, 8 uA average
 
 | Corner | Average (uA) | Peak-to-peak (uA) | Eye width (UI) | Eye height (mV) | Eye |
 |---|---|---|---|---|---|
-| tt | 8 | 4 | 0.885 | 602 | open |
+| tt | 8 | 4 | 0.885 | 603 | open |
 | tt | 8 | 3 | 0.855 | 602 | open |
-| tt | 8 | 2 | 0.785 | 597 | open |
-| tt | 8 | 1.7 | 0.745 | 593 | open |
-| tt | 8 | 1.4 | 0.685 | 569 | open |
-| tt | 8 | 1.2 | 0.610 | 496 | open |
+| tt | 8 | 2 | 0.785 | 598 | open |
+| tt | 8 | 1.7 | 0.745 | 594 | open |
+| tt | 8 | 1.4 | 0.685 | 570 | open |
+| tt | 8 | 1.2 | 0.610 | 497 | open |
 | tt | 8 | 1.15 | 0.590 | 465 | closed |
-| tt | 8 | 1.1 | 0.560 | 428 | closed |
+| tt | 8 | 1.1 | 0.560 | 429 | closed |
 | tt | 8 | 1.05 | 0.520 | 387 | closed |
 | tt | 8 | 1 | 0.470 | 341 | closed |
 | tt | 8 | 0.7 | 0.000 | 7 | closed |
-| ss_hot | 8 | 4 | 0.865 | 678 | open |
-| ss_hot | 8 | 3 | 0.830 | 678 | open |
-| ss_hot | 8 | 2 | 0.750 | 671 | open |
-| ss_hot | 8 | 1.7 | 0.700 | 666 | open |
-| ss_hot | 8 | 1.4 | 0.625 | 641 | open |
-| ss_hot | 8 | 1.35 | 0.605 | 630 | open |
-| ss_hot | 8 | 1.3 | 0.590 | 614 | closed |
-| ss_hot | 8 | 1.25 | 0.570 | 593 | closed |
-| ss_hot | 8 | 1.2 | 0.545 | 565 | closed |
-| ss_hot | 8 | 1 | 0.395 | 390 | closed |
+| ss_hot | 8 | 4 | 0.865 | 680 | open |
+| ss_hot | 8 | 3 | 0.830 | 680 | open |
+| ss_hot | 8 | 2 | 0.750 | 673 | open |
+| ss_hot | 8 | 1.7 | 0.700 | 668 | open |
+| ss_hot | 8 | 1.4 | 0.625 | 643 | open |
+| ss_hot | 8 | 1.35 | 0.605 | 632 | open |
+| ss_hot | 8 | 1.3 | 0.590 | 616 | closed |
+| ss_hot | 8 | 1.25 | 0.570 | 595 | closed |
+| ss_hot | 8 | 1.2 | 0.545 | 567 | closed |
+| ss_hot | 8 | 1 | 0.395 | 391 | closed |
 | ss_hot | 8 | 0.7 | 0.000 | -6 | closed |
-| ss_cold | 8 | 4 | 0.870 | 500 | open |
-| ss_cold | 8 | 3 | 0.840 | 500 | open |
+| ss_cold | 8 | 4 | 0.870 | 501 | open |
+| ss_cold | 8 | 3 | 0.840 | 501 | open |
 | ss_cold | 8 | 2 | 0.780 | 500 | open |
 | ss_cold | 8 | 1.7 | 0.740 | 497 | open |
 | ss_cold | 8 | 1.4 | 0.675 | 493 | open |
 | ss_cold | 8 | 1.2 | 0.605 | 474 | open |
-| ss_cold | 8 | 1.15 | 0.585 | 460 | closed |
+| ss_cold | 8 | 1.15 | 0.585 | 461 | closed |
 | ss_cold | 8 | 1.1 | 0.555 | 440 | closed |
-| ss_cold | 8 | 1.05 | 0.520 | 410 | closed |
+| ss_cold | 8 | 1.05 | 0.520 | 411 | closed |
 | ss_cold | 8 | 1 | 0.475 | 372 | closed |
 | ss_cold | 8 | 0.7 | 0.000 | -5 | closed |
-| ff_cold | 8 | 4 | 0.890 | 615 | open |
+| ff_cold | 8 | 4 | 0.890 | 616 | open |
 | ff_cold | 8 | 3 | 0.860 | 613 | open |
-| ff_cold | 8 | 2 | 0.790 | 602 | open |
+| ff_cold | 8 | 2 | 0.795 | 602 | open |
 | ff_cold | 8 | 1.7 | 0.750 | 568 | open |
 | ff_cold | 8 | 1.4 | 0.685 | 466 | open |
 | ff_cold | 8 | 1.35 | 0.665 | 441 | open |
-| ff_cold | 8 | 1.3 | 0.645 | 414 | open |
+| ff_cold | 8 | 1.3 | 0.645 | 415 | open |
 | ff_cold | 8 | 1.25 | 0.620 | 386 | open |
 | ff_cold | 8 | 1.2 | 0.595 | 356 | closed |
 | ff_cold | 8 | 1 | 0.000 | 224 | closed |
@@ -239,51 +239,51 @@ point.
 
 | Corner | Average (uA) | Peak-to-peak (uA) | Eye width (UI) | Eye height (mV) | Eye |
 |---|---|---|---|---|---|
-| tt | 8 | 4 | 0.945 | 606 | open |
-| tt | 8 | 1 | 0.880 | 596 | open |
-| tt | 8 | 0.6 | 0.825 | 537 | open |
+| tt | 8 | 4 | 0.945 | 607 | open |
+| tt | 8 | 1 | 0.880 | 597 | open |
+| tt | 8 | 0.6 | 0.825 | 538 | open |
 | tt | 8 | 0.45 | 0.770 | 454 | open |
-| tt | 8 | 0.35 | 0.700 | 373 | open |
+| tt | 8 | 0.35 | 0.700 | 374 | open |
 | tt | 8 | 0.3 | 0.640 | 327 | open |
-| tt | 8 | 0.287 | 0.620 | 314 | open |
-| tt | 8 | 0.275 | 0.595 | 302 | closed |
-| tt | 8 | 0.263 | 0.565 | 290 | closed |
-| tt | 8 | 0.25 | 0.530 | 277 | closed |
-| tt | 8 | 0.18 | 0.000 | 203 | closed |
-| ss_hot | 8 | 4 | 0.940 | 683 | open |
-| ss_hot | 8 | 1 | 0.880 | 670 | open |
-| ss_hot | 8 | 0.6 | 0.815 | 615 | open |
-| ss_hot | 8 | 0.45 | 0.760 | 530 | open |
-| ss_hot | 8 | 0.35 | 0.695 | 442 | open |
-| ss_hot | 8 | 0.3 | 0.640 | 389 | open |
-| ss_hot | 8 | 0.287 | 0.625 | 375 | open |
-| ss_hot | 8 | 0.275 | 0.605 | 361 | open |
-| ss_hot | 8 | 0.263 | 0.580 | 347 | closed |
-| ss_hot | 8 | 0.25 | 0.550 | 332 | closed |
-| ss_hot | 8 | 0.18 | 0.000 | 244 | closed |
+| tt | 8 | 0.287 | 0.620 | 315 | open |
+| tt | 8 | 0.275 | 0.595 | 303 | closed |
+| tt | 8 | 0.263 | 0.565 | 291 | closed |
+| tt | 8 | 0.25 | 0.535 | 278 | closed |
+| tt | 8 | 0.18 | 0.000 | 204 | closed |
+| ss_hot | 8 | 4 | 0.940 | 684 | open |
+| ss_hot | 8 | 1 | 0.880 | 672 | open |
+| ss_hot | 8 | 0.6 | 0.820 | 617 | open |
+| ss_hot | 8 | 0.45 | 0.765 | 532 | open |
+| ss_hot | 8 | 0.35 | 0.695 | 444 | open |
+| ss_hot | 8 | 0.3 | 0.645 | 391 | open |
+| ss_hot | 8 | 0.287 | 0.625 | 376 | open |
+| ss_hot | 8 | 0.275 | 0.605 | 362 | open |
+| ss_hot | 8 | 0.263 | 0.580 | 348 | closed |
+| ss_hot | 8 | 0.25 | 0.555 | 333 | closed |
+| ss_hot | 8 | 0.18 | 0.000 | 245 | closed |
 | ss_cold | 8 | 4 | 0.935 | 505 | open |
 | ss_cold | 8 | 1 | 0.885 | 501 | open |
 | ss_cold | 8 | 0.6 | 0.835 | 492 | open |
-| ss_cold | 8 | 0.45 | 0.795 | 464 | open |
-| ss_cold | 8 | 0.35 | 0.735 | 414 | open |
+| ss_cold | 8 | 0.45 | 0.795 | 465 | open |
+| ss_cold | 8 | 0.35 | 0.735 | 415 | open |
 | ss_cold | 8 | 0.3 | 0.690 | 376 | open |
 | ss_cold | 8 | 0.25 | 0.620 | 328 | open |
-| ss_cold | 8 | 0.24 | 0.595 | 317 | closed |
+| ss_cold | 8 | 0.24 | 0.600 | 318 | open |
 | ss_cold | 8 | 0.23 | 0.575 | 307 | closed |
-| ss_cold | 8 | 0.22 | 0.545 | 295 | closed |
-| ss_cold | 8 | 0.21 | 0.510 | 284 | closed |
-| ss_cold | 8 | 0.2 | 0.470 | 272 | closed |
-| ss_cold | 8 | 0.19 | 0.405 | 260 | closed |
+| ss_cold | 8 | 0.22 | 0.550 | 296 | closed |
+| ss_cold | 8 | 0.21 | 0.515 | 284 | closed |
+| ss_cold | 8 | 0.2 | 0.470 | 273 | closed |
+| ss_cold | 8 | 0.19 | 0.415 | 261 | closed |
 | ss_cold | 8 | 0.18 | 0.000 | 248 | closed |
 | ff_cold | 8 | 4 | 0.940 | 620 | open |
-| ff_cold | 8 | 1 | 0.850 | 561 | open |
+| ff_cold | 8 | 1 | 0.850 | 562 | open |
 | ff_cold | 8 | 0.6 | 0.760 | 400 | open |
 | ff_cold | 8 | 0.45 | 0.660 | 311 | open |
-| ff_cold | 8 | 0.43 | 0.630 | 298 | open |
+| ff_cold | 8 | 0.43 | 0.635 | 298 | open |
 | ff_cold | 8 | 0.41 | 0.605 | 285 | open |
 | ff_cold | 8 | 0.39 | 0.565 | 272 | closed |
-| ff_cold | 8 | 0.37 | 0.500 | 259 | closed |
+| ff_cold | 8 | 0.37 | 0.505 | 259 | closed |
 | ff_cold | 8 | 0.35 | 0.000 | 246 | closed |
 | ff_cold | 8 | 0.3 | 0.000 | 212 | closed |
-| ff_cold | 8 | 0.25 | 0.000 | 177 | closed |
+| ff_cold | 8 | 0.25 | 0.000 | 178 | closed |
 | ff_cold | 8 | 0.18 | 0.000 | 129 | closed |
