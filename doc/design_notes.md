@@ -114,7 +114,9 @@ ngspice on the kit's corners unless an entry says otherwise.
   at fs. The eye at those crossings stayed open and settled (0.85 UI, 0.009 uA of drift), so the loop turns over
   below 10 Hz rather than oscillating. The reference went from 3/4 to 0.73 of VDD (top resistor 88 kohm). 0.741
   still failed, 0.736 and 0.732 passed. It costs 19 mV of the cancellation tail's headroom at ss_hot, whose smallest
-  VDS - VDSAT over 20 samples falls from 0.127 V to 0.108 V.
+  VDS - VDSAT over 20 samples falls from 0.127 V to 0.108 V, and about 25 mV at the two crossed corners where that
+  tail was already the tightest device (ss with low poly at 1.71 V and 100 C now -0.018 V, fs at 1.71 V and 100 C
+  0.050 V, both listed as unmet before).
 - **Offset loop crossover of 1.21 MHz with low poly and MIM.** At 0 C with low poly and MIM the loop's crossover
   reaches 1.00 MHz to 1.21 MHz (ss, 1.89 V worst) against the project's 1 MHz, and Zt(20 MHz) - Zt(2 MHz) reaches
   +1.04 dB and +1.23 dB at two of those crossings. The crossover follows 1/RC of the integrator's passives: low poly
