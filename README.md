@@ -36,7 +36,7 @@ the customer's table. doc/datasheet.md gives every row with its minimum, typical
 | Eye width, 1 Gb/s PRBS7, 250 mV slice, with supply ripple | at least 0.6 UI | 0.865 UI | ss_hot | eye | extracted |
 | Eye width at tt alone | at least 0.6 UI | 0.885 UI | tt | eye | extracted |
 | Transimpedance, 2 MHz to 200 MHz, loop closed | at least 78 dBOhm | 117.5 dBOhm | ff_cold | ac | extracted |
-| Upper -3 dB bandwidth | at least 600 MHz | 709 MHz | ss_hot | ac | extracted |
+| Upper -3 dB bandwidth | at least 600 MHz | 708 MHz | ss_hot | ac | extracted |
 | Input noise, 1 MHz to 1 GHz, from .noise | at most 250 nA | 83.6 nA | ss_hot | ac | extracted |
 | Supply ripple (20 mV at 100 MHz) referred to the input, worse of dark and lit | at most 1 uA | 0.364 uA | ff_cold | supply | extracted |
 | Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.016 uA | ff_cold | offset | extracted |
@@ -49,15 +49,15 @@ the customer's table. doc/datasheet.md gives every row with its minimum, typical
 | TIA transimpedance at its own outputs, extracted, loaded by la1 | at least 78 dBOhm | 80.7 dBOhm | ff_cold | tia_ac (tia.toml) | extracted |
 | Eye height at 1.25 Gb/s (stretch) | at least 150 mV | 501 mV | ss_cold | eye_1g25 | extracted |
 | Noise (stretch) | at most 150 nA | 83.6 nA | ss_hot | ac | extracted |
-| Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 14 | eye | extracted |
+| Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 4 | eye | extracted |
 | Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye | extracted |
 | Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.93 us | ss_cold | powerup | extracted |
 | Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.40 us | ss_cold | acquire | extracted |
 | Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | 0.011 UI | tt | acquire | extracted |
-| Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.2e-6 uA | ss_hot | slow_ramp | extracted |
+| Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.6e-6 uA | ss_hot | slow_ramp | extracted |
 | Offset loop time constant under data (project, reported) | none | 0.68 us to 3.51 us | ff_cold, ss_cold | acquire | extracted |
-| Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.124 V | ff_cold | offset | extracted |
-| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 387 | ss_cold | offset | extracted |
+| Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.108 V | ss_hot | offset | extracted |
+| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 392 | ss_cold | offset | extracted |
 | Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset | extracted |
 | Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.61 to 0.76 MHz | ss_hot, tt | stability | extracted |
 | Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.59 dB | ss_cold | ac | extracted |
@@ -113,7 +113,10 @@ make check       # measurement tests, the TIA layout, signoff run on every confi
 `make eye-typ` creates a virtual environment in .venv with numpy and scipy, draws the TIA (the eye bench simulates
 its extraction) and runs the eye bench once through `signoff sim` at the typical corner, without the mismatch samples
 of the eye rows. On a clean clone with an empty HOME it took 49 s, most of it the Python packages. `make check` is
-what CI runs (through .ci/run, which also installs the system packages it needs). @@CHECK_TIME@@
+what CI runs (through .ci/run, which also installs the system packages it needs). On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 10 min 6 s on 8 cores (59 CPU
+minutes), the measurement tests 23 s of it. The longest runs are the acquisition runs, 4.6 to 5.3 minutes of one
+core each with the TIA extracted, and the power-up runs, 3.5 to 4.0 minutes. The model bench takes about a minute
+and a half of one core at each corner.
 
 | Target | What it does |
 |---|---|
@@ -147,7 +150,7 @@ there by double injection, on the extracted TIA as on a schematic.
 The TIA's inputs and outputs sit at 0.7 of VDD (1.2 V at 1.71 V). Degenerated PMOS sources return half of the
 cancellation tail into each input, so RF carries no DC and the input pair's tail and the cancellation tail get the
 0.15 V that the inputs used to sit below the outputs. The offset loop's integrator holds the cancellation pair's
-gates near 3/4 of VDD. doc/design_notes.md records each design failure met on the way with its cause and fix, and
+gates near 0.73 of VDD. doc/design_notes.md records each design failure met on the way with its cause and fix, and
 doc/design_review.rst keeps the findings of the design reviews with the run that covers each.
 
 ## Benches

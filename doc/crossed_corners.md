@@ -223,7 +223,7 @@ Checks, all with the TIA extracted and the rest schematic:
 | offset bench at the four corners, 20 samples: stacked_headroom, V | 0.124 (ff_cold), 0.127 at ss_hot | 0.108 (ss_hot, cancellation tail) |
 | the same run: steered_fraction, ota_dc_gain, residual offset | 0.561, 387, 0.0163 uA | 0.563, 392, 0.0163 uA |
 | eye at ss and fs with low passives, 1.71 V, 100 C, no samples, UI | 0.865 and 0.85, loop drift 0.009 uA | 0.86 and 0.85, loop drift 0.009 uA |
-| acquire and power-up at ss_cold, us | 3.40 and 3.93, time constant 3.51 us, skew -0.0095 UI | 3.39 and 3.79, time constant 3.52 us, skew -0.0097 UI |
+| acquire and power-up at ss_cold, us | 3.40 and 3.93, time constant 3.51 us, skew -0.0095 UI | 3.40 and 3.93, time constant 3.51 us, skew -0.0096 UI (sign-off run) |
 
 The price is the cancellation tail's headroom at ss_hot, which follows the reference, and 25 MHz of bandwidth at fs
 with low passives at 1.71 V and 100 C, where the TIA is short of headroom already (see the first part of this

@@ -53,12 +53,17 @@ constant-gm beta multiplier biases every tail, so gm tracks the poly load resist
 | Supply ramp | 1 us to 1 ms from 0 V |
 
 The sign-off corners are tt (1.80 V, 27 C); ss_hot and ss_cold (1.71 V, 100 C and 0 C, high poly and MIM);
-ff_cold (1.89 V, 0 C, low poly and MIM). doc/crossed_corners.md records the short benches at eight crossings beyond
-them.
+ff_cold (1.89 V, 0 C, low poly and MIM). Beyond them, the ac, stability and startup benches run over the whole grid of
+the ranges (five process corners, three passive corners, both supplies and both temperatures, 60 crossings, `make
+corner-grid`), and every short bench at eight of those crossings (`make crossed-corners`), with the TIA extracted.
+Every row holds over the grid except the offset loop's crossover, which reaches 1.21 MHz against the project's 1 MHz
+with low poly and MIM at 0 C (and with it Zt(20 MHz) - Zt(2 MHz) reaches +1.22 dB against 1 dB at two crossings), and
+the headroom rule at five of the eight crossings. [Crossed corners](crossed_corners.md) gives
+every crossing.
 
 ## Performance
 
-Every figure below comes from the sign-off run of 2026-12-21 01:56 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
+Every figure below comes from the sign-off run of 2026-12-21 06:59 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
 a corner where a row is sampled. Typ is the tt value (the median of its samples for a sampled row). Source says what
 was simulated:
 
@@ -76,35 +81,35 @@ our own checks from the design reviews. A stretch row gates nothing and is print
 | Eye width at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, whole receiver on transistors, typical corner (`eye_width_typical`) | specification | at least 0.6 | 0.885 | 0.885 | 0.885 | UI | extracted | met |
 | Eye width at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, whole receiver on transistors (`eye_width`) | specification | at least 0.6 | 0.865 | 0.885 | 0.89 | UI | extracted | met |
 | Lowest differential transimpedance from 2 MHz to 200 MHz, loop closed, per detector photocurrent (`transimpedance`) | specification | at least 78 | 117.5 | 121.7 | 123.6 | dBOhm | extracted | met |
-| Upper -3 dB bandwidth of the transimpedance, loop closed (`bandwidth`) | specification | at least 600 | 708.8 | 889.1 | 1006.5 | MHz | extracted | met |
-| Input noise current from .noise, integrated from 1 MHz to 1 GHz, per detector photocurrent (`noise`) | specification | at most 250 | 66.68 | 73.8 | 83.55 | nA | extracted | met |
+| Upper -3 dB bandwidth of the transimpedance, loop closed (`bandwidth`) | specification | at least 600 | 708.0 | 888.9 | 1006.6 | MHz | extracted | met |
+| Input noise current from .noise, integrated from 1 MHz to 1 GHz, per detector photocurrent (`noise`) | specification | at most 250 | 66.66 | 73.78 | 83.55 | nA | extracted | met |
 | 20 mV peak at 100 MHz on VDD, referred to the input, loop closed (`supply_ripple`) | specification | at most 1 | 0.363 | 0.363 | 0.364 | uA | extracted | met |
-| Residual input offset, loop closed, in the dark, 20 mismatch samples at each corner, no trim (`residual_offset`) | specification | at most 0.3 | 0.00078 | 0.00282 | 0.0163 | uA | extracted | met |
+| Residual input offset, loop closed, in the dark, 20 mismatch samples at each corner, no trim (`residual_offset`) | specification | at most 0.3 | 0.00077 | 0.00282 | 0.0163 | uA | extracted | met |
 | Supply current at the typical corner, averaged over the eye run (`supply_current`) | specification | at most 13 | 6.56 | 6.56 | 6.56 | mA | extracted | met |
-| Phase margin of the TIA's differential shunt-feedback loop (`tia_phase_margin`) | specification | at least 45 | 63.81 | 68.05 | 72.18 | deg | extracted | met |
-| Phase margin of the TIA's common-mode feedback loop (`tia_cm_phase_margin`) | specification | at least 45 | 87.09 | 87.56 | 91.08 | deg | extracted | met |
-| Phase margin of the offset-cancellation loop (`loop_phase_margin`) | specification | at least 45 | 81.32 | 82.47 | 84.46 | deg | extracted | met |
+| Phase margin of the TIA's differential shunt-feedback loop (`tia_phase_margin`) | specification | at least 45 | 63.81 | 68.06 | 72.19 | deg | extracted | met |
+| Phase margin of the TIA's common-mode feedback loop (`tia_cm_phase_margin`) | specification | at least 45 | 87.08 | 87.56 | 91.09 | deg | extracted | met |
+| Phase margin of the offset-cancellation loop (`loop_phase_margin`) | specification | at least 45 | 81.33 | 82.48 | 84.47 | deg | extracted | met |
 | Time from VDD reaching 1.71 V to the bias current settling within 5% of its final value, supply ramps of 1 us and 1 ms (`bias_startup`) | specification | at most 10 | 0 | 0.386 | 0.902 | us | extracted | met |
-| Model -3 dB bandwidth against the transistors' at the same corner, magnitude of the difference (model) (`model_bandwidth`) | specification | at most 10 | 0.0837 | 0.106 | 0.106 | % | model | met |
+| Model -3 dB bandwidth against the transistors' at the same corner, magnitude of the difference (model) (`model_bandwidth`) | specification | at most 10 | 0.084 | 0.106 | 0.106 | % | model | met |
 | Eye width at 1 Gb/s PRBS15, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall (model) (`eye_width_prbs15`) | specification | at least 0.6 | 0.795 | 0.815 | 0.82 | UI | model | met |
-| Eye height at 1.25 Gb/s PRBS7, 4 uA pp on 8 uA average, whole receiver on transistors (stretch) (`eye_height_1g25`) | specification | at least 150 | 500.8 | 602.4 | 678.7 | mV | extracted | stretch, met |
-| Input noise current, 1 MHz to 1 GHz (stretch) (`noise_stretch`) | specification | at most 150 | 66.68 | 73.8 | 83.55 | nA | extracted | stretch, met |
+| Eye height at 1.25 Gb/s PRBS7, 4 uA pp on 8 uA average, whole receiver on transistors (stretch) (`eye_height_1g25`) | specification | at least 150 | 501.2 | 603.0 | 680.4 | mV | extracted | stretch, met |
+| Input noise current, 1 MHz to 1 GHz (stretch) (`noise_stretch`) | specification | at most 150 | 66.66 | 73.78 | 83.55 | nA | extracted | stretch, met |
 | Open-loop input offset, spread over 20 mismatch samples at each corner (reported) (`open_loop_offset`) | specification | reported | 0.204 | 0.235 | 0.275 | uA | extracted | reported |
-| Peak baseline wander at the limiter input on PRBS15 (model, reported) (`baseline_wander`) | specification | reported | 4.09 | 5.49 | 5.53 | mV | model | reported |
-| Mean rising minus mean falling zero crossing of the output eye, 1 Gb/s PRBS7 with supply ripple (`pulse_width_distortion`) | project | -0.03 to 0.03 | -0.00096 | 0.00033 | 0.00264 | UI | extracted | met |
-| Smallest VDS minus VDSAT over every conducting transistor of the receiver, NMOS and PMOS, dark and with 8 uA (`stacked_headroom`) | project | at least 0.1 | 0.124 | 0.182 | 0.215 | V | extracted | met |
-| Share of the cancellation pair's half-tail steered with 8 uA of light per detector (`steered_fraction`) | project | at most 0.8 | 0.275 | 0.367 | 0.561 |  | extracted | met |
-| Differential DC gain of the offset integrator's OTA with 8 uA of light per detector, loop closed (`ota_dc_gain`) | project | at least 200 | 387.2 | 471.9 | 506.5 |  | extracted | met |
-| Crossover of the offset-cancellation loop (`loop_crossover`) | project | 0.2 to 1 | 0.608 | 0.762 | 0.762 | MHz | extracted | met |
-| Transimpedance at 20 MHz minus that at 2 MHz, loop closed (`zt_low_frequency`) | project | -1 to 1 | -0.591 | -0.0379 | 0.382 | dB | extracted | met |
+| Peak baseline wander at the limiter input on PRBS15 (model, reported) (`baseline_wander`) | specification | reported | 4.09 | 5.49 | 5.52 | mV | model | reported |
+| Mean rising minus mean falling zero crossing of the output eye, 1 Gb/s PRBS7 with supply ripple (`pulse_width_distortion`) | project | -0.03 to 0.03 | -0.00095 | 0.00034 | 0.00265 | UI | extracted | met |
+| Smallest VDS minus VDSAT over every conducting transistor of the receiver, NMOS and PMOS, dark and with 8 uA (`stacked_headroom`) | project | at least 0.1 | 0.108 | 0.182 | 0.202 | V | extracted | met |
+| Share of the cancellation pair's half-tail steered with 8 uA of light per detector (`steered_fraction`) | project | at most 0.8 | 0.275 | 0.368 | 0.563 |  | extracted | met |
+| Differential DC gain of the offset integrator's OTA with 8 uA of light per detector, loop closed (`ota_dc_gain`) | project | at least 200 | 392.5 | 479.4 | 512.4 |  | extracted | met |
+| Crossover of the offset-cancellation loop (`loop_crossover`) | project | 0.2 to 1 | 0.609 | 0.762 | 0.762 | MHz | extracted | met |
+| Transimpedance at 20 MHz minus that at 2 MHz, loop closed (`zt_low_frequency`) | project | -1 to 1 | -0.589 | -0.0368 | 0.381 | dB | extracted | met |
 | Eye width at 1 Gb/s PRBS7 with supply ripple on 20 mismatch samples, so the offset loop is seen to cancel the chain's mismatch under data (`eye_width_mismatch`) | project | at least 0.6 | 0.86 | not run at tt | 0.865 | UI | extracted | met |
-| Time from VDD reaching 1.71 V on a 1 us ramp until every later 127-bit window of the 1 Gb/s PRBS7 eye is open to 0.6 UI at 250 mV, light, data and supply ripple on from the start (`powerup_time`) | project | at most 10 | 1.46 | 2.21 | 3.79 | us | extracted | met |
-| Time from the light stepping on from dark to 8 uA with PRBS7 data until every later 127-bit window of the eye is open to 0.6 UI at 250 mV (`acquisition_time`) | project | at most 10 | 1.13 | 1.89 | 3.39 | us | extracted | met |
-| Mean rising minus mean falling zero crossing over the last 1,000 bits of the acquisition run, about 11 us to 12 us after the light step (`settled_skew`) | project | -0.03 to 0.03 | -0.0096 | 0.0106 | 0.0106 | UI | extracted | met |
-| Offset loop state at the end of a 1 ms supply ramp with steady 8 uA light, against its operating point, referred to the input (`slow_ramp_state`) | project | at most 0.02 | 5.3e-08 | 1.9e-07 | 1.2e-06 | uA | extracted | met |
+| Time from VDD reaching 1.71 V on a 1 us ramp until every later 127-bit window of the 1 Gb/s PRBS7 eye is open to 0.6 UI at 250 mV, light, data and supply ripple on from the start (`powerup_time`) | project | at most 10 | 1.46 | 2.21 | 3.93 | us | extracted | met |
+| Time from the light stepping on from dark to 8 uA with PRBS7 data until every later 127-bit window of the eye is open to 0.6 UI at 250 mV (`acquisition_time`) | project | at most 10 | 1.13 | 1.89 | 3.4 | us | extracted | met |
+| Mean rising minus mean falling zero crossing over the last 1,000 bits of the acquisition run, about 11 us to 12 us after the light step (`settled_skew`) | project | -0.03 to 0.03 | -0.00964 | 0.0109 | 0.0109 | UI | extracted | met |
+| Offset loop state at the end of a 1 ms supply ramp with steady 8 uA light, against its operating point, referred to the input (`slow_ramp_state`) | project | at most 0.02 | 6.1e-08 | 2.3e-07 | 1.6e-06 | uA | extracted | met |
 | Eye width of the model on the bits of the transistor eye-long run, PRBS15 across the period's wrap, for comparison with that run (model, stretch) (`model_eye_width_long`) | project | at least 0.6 | 0.795 | 0.81 | 0.815 | UI | model | stretch, met |
-| Acquisition of the model after the acquire bench's light step, for comparison with that bench (model, stretch) (`model_acquisition_time`) | project | at most 10 | 1.22 | 2.02 | 3.63 | us | model | stretch, met |
-| Time constant of the offset loop under PRBS7 data after the light steps on, fitted to the loop state once it has made 90% of its change (reported) (`loop_time_constant`) | project | reported | 0.684 | 1.88 | 3.52 | us | extracted | reported |
+| Acquisition of the model after the acquire bench's light step, for comparison with that bench (model, stretch) (`model_acquisition_time`) | project | at most 10 | 1.23 | 2.02 | 3.63 | us | model | stretch, met |
+| Time constant of the offset loop under PRBS7 data after the light steps on, fitted to the loop state once it has made 90% of its change (reported) (`loop_time_constant`) | project | reported | 0.684 | 1.87 | 3.51 | us | extracted | reported |
 | Differential TIA output over one detector's photocurrent, lowest value from 2 MHz to 200 MHz, TIA with its cancellation pair extracted, loaded by the first limiter stage, detectors at its inputs (`tia_transimpedance`) | specification | at least 78 | 80.7 | 82.15 | 83.39 | dBOhm | extracted | met |
 | Wiring capacitance of INP against INN in the extracted TIA, magnitude of the difference over the mean (`input_cap_match`) | project | at most 1 | 0.307 | 0.307 | 0.307 | % | extracted | met |
 | Wiring capacitance of OUTP against OUTN in the extracted TIA, magnitude of the difference over the mean (`output_cap_match`) | project | at most 1 | 0.19 | 0.19 | 0.19 | % | extracted | met |
@@ -150,52 +155,78 @@ response to VDD at 100 MHz, less the upper detector's own path.
 
 | Parameter | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| rt, transimpedance to the sense point (la3 output) | kOhm | 902.8 | 1079.0 | 1089.5 | 585.7 |
+| rt, transimpedance to the sense point (la3 output) | kOhm | 903.9 | 1082.8 | 1090.7 | 586.0 |
 | gd, driver gain | V/V | 1.36 | 1.36 | 1.4 | 1.31 |
-| f1, first pole | MHz | 1382.1 | 1102.1 | 1309.2 | 1564.6 |
-| f2, second pole | MHz | 1382.1 | 1102.1 | 1309.2 | 1564.6 |
-| flf, offset loop pole | MHz | 0.743 | 0.567 | 0.631 | 0.777 |
-| vs_sat, la3 limited swing, differential | V | 0.813 | 0.91 | 0.673 | 0.837 |
-| vo_sat, driver limited swing into 100 fF, differential | V | 0.305 | 0.343 | 0.254 | 0.313 |
+| f1, first pole | MHz | 1381.9 | 1100.9 | 1309.1 | 1564.8 |
+| f2, second pole | MHz | 1381.9 | 1100.9 | 1309.1 | 1564.8 |
+| flf, offset loop pole | MHz | 0.742 | 0.568 | 0.631 | 0.776 |
+| vs_sat, la3 limited swing, differential | V | 0.814 | 0.912 | 0.674 | 0.837 |
+| vo_sat, driver limited swing into 100 fF, differential | V | 0.305 | 0.344 | 0.254 | 0.313 |
 | ztia, TIA transimpedance (limiter input) | kOhm | 13.63 | 15.38 | 14.9 | 11.72 |
-| ioff, input offset | fA | 2.17 | 0.805 | -3.98 | 1.31 |
+| ioff, input offset | fA | -1.56 | 0.684 | -1.91 | -2.62 |
 | inoise, input noise density | pA/rtHz | 2.33 | 2.64 | 2.11 | 2.32 |
-| gsup, supply conductance into the input | nS | -26.44 | -39 | -31.04 | -20.76 |
+| gsup, supply conductance into the input | nS | -26.43 | -39.01 | -31.03 | -20.75 |
 | csup, supply capacitance into the input | fF | -1.08 | -1.08 | -1.08 | -1.07 |
-| idd, supply current | mA | 6.52 | 6.26 | 4.83 | 7.83 |
+| idd, supply current | mA | 6.52 | 6.28 | 4.83 | 7.84 |
 
 The model is compared with the transistors on its bandwidth at every corner (the model_bandwidth row), on the PRBS15
 eye over the same bits as the transistor record of `make eye-long`, and on acquisition after the light steps on.
 
 | Figure | Corner | Model | Transistors | Transistor run |
 |---|---|---|---|---|
-| -3 dB bandwidth (MHz) | tt | 888.1 | 889.1 | model bench, TIA extracted |
-| -3 dB bandwidth (MHz) | ss_hot | 708.1 | 708.8 | model bench, TIA extracted |
-| -3 dB bandwidth (MHz) | ss_cold | 841.3 | 842.0 | model bench, TIA extracted |
-| -3 dB bandwidth (MHz) | ff_cold | 1005.5 | 1006.5 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | tt | 888.0 | 888.9 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | ss_hot | 707.3 | 708.0 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | ss_cold | 841.2 | 841.9 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | ff_cold | 1005.6 | 1006.6 | model bench, TIA extracted |
 | PRBS15 eye width over the eye-long bits (UI) | tt | 0.81 | 0.8 | make eye-long, TIA extracted |
 | PRBS15 crossing skew over the eye-long bits (UI) | tt | -0.0216 | -0.0259 | make eye-long, TIA extracted |
-| Loop wander over the eye-long bits (uA p-p) | tt | 0.697 | 0.837 | make eye-long, TIA extracted |
+| Loop wander over the eye-long bits (uA p-p) | tt | 0.697 | 0.836 | make eye-long, TIA extracted |
 | PRBS15 eye width over the eye-long bits (UI) | ss_hot | 0.795 | 0.785 | make eye-long, TIA extracted |
-| PRBS15 crossing skew over the eye-long bits (UI) | ss_hot | -0.0221 | -0.0253 | make eye-long, TIA extracted |
+| PRBS15 crossing skew over the eye-long bits (UI) | ss_hot | -0.0222 | -0.0253 | make eye-long, TIA extracted |
 | Loop wander over the eye-long bits (uA p-p) | ss_hot | 0.535 | 0.641 | make eye-long, TIA extracted |
+| PRBS15 eye width over the eye-long bits (UI) | ss_cold | 0.815 | 0.81 | make eye-long, TIA extracted |
+| PRBS15 crossing skew over the eye-long bits (UI) | ss_cold | -0.0193 | -0.0197 | make eye-long, TIA extracted |
+| Loop wander over the eye-long bits (uA p-p) | ss_cold | 0.484 | 0.551 | make eye-long, TIA extracted |
+| PRBS15 eye width over the eye-long bits (UI) | ff_cold | 0.805 | 0.8 | make eye-long, TIA extracted |
+| PRBS15 crossing skew over the eye-long bits (UI) | ff_cold | -0.0153 | -0.0175 | make eye-long, TIA extracted |
+| Loop wander over the eye-long bits (uA p-p) | ff_cold | 0.833 | 0.989 | make eye-long, TIA extracted |
 | Acquisition after the light step (us) | tt | 2.02 | 1.89 | acquire bench, TIA extracted |
-| Acquisition after the light step (us) | ss_hot | 3.04 | 2.89 | acquire bench, TIA extracted |
-| Acquisition after the light step (us) | ss_cold | 3.63 | 3.39 | acquire bench, TIA extracted |
-| Acquisition after the light step (us) | ff_cold | 1.22 | 1.13 | acquire bench, TIA extracted |
-| Loop time constant under data after the step (us) | tt | 1.5 | 1.88 | acquire bench, TIA extracted |
-| Loop time constant under data after the step (us) | ss_hot | 1.91 | 2.22 | acquire bench, TIA extracted |
-| Loop time constant under data after the step (us) | ss_cold | 3.14 | 3.52 | acquire bench, TIA extracted |
+| Acquisition after the light step (us) | ss_hot | 3.04 | 2.91 | acquire bench, TIA extracted |
+| Acquisition after the light step (us) | ss_cold | 3.63 | 3.4 | acquire bench, TIA extracted |
+| Acquisition after the light step (us) | ff_cold | 1.23 | 1.13 | acquire bench, TIA extracted |
+| Loop time constant under data after the step (us) | tt | 1.51 | 1.87 | acquire bench, TIA extracted |
+| Loop time constant under data after the step (us) | ss_hot | 1.9 | 2.21 | acquire bench, TIA extracted |
+| Loop time constant under data after the step (us) | ss_cold | 3.17 | 3.51 | acquire bench, TIA extracted |
 | Loop time constant under data after the step (us) | ff_cold | 0.652 | 0.684 | acquire bench, TIA extracted |
 
 The model's bandwidth lies within about 0.1 % of the transistors' at every corner, because its poles are placed at
 the transistors' -3 dB point and its own AC run only confirms that the parameters reach the model intact. On the
-eye-long bits its eye is 0.01 UI wider than the transistors' at both corners, its crossing skew is 0.003 UI to
-0.004 UI smaller, and its loop wander is about a sixth smaller. After the light step it acquires 5 % to 8 % later,
-and its loop time constant is 5 % to 20 % shorter. The model's loop is an ideal integrator whose one pole sits at
-the lower -3 dB point, while the transistors' integrator has a gain of about 400 and drives a degenerated pair whose
-transconductance changes as it steers the average light. Read the model's PRBS15 eye as about 0.01 UI optimistic
-and its baseline wander as about a sixth low.
+eye-long bits its eye is 0.005 UI to 0.01 UI wider than the transistors' at every corner, its crossing skew is
+0.0004 UI to 0.004 UI smaller, and its loop wander is 12 % to 17 % smaller. After the light step it acquires 4 % to
+9 % later, and its loop time constant is 5 % to 19 % shorter. The model's loop is an ideal integrator whose one pole
+sits at the lower -3 dB point, while the transistors' integrator has a gain of about 400 and drives a degenerated
+pair whose transconductance changes as it steers the average light. Read the model's PRBS15 eye as about 0.01 UI
+optimistic and its baseline wander as about a sixth low.
+
+## Input range and detector bias
+
+The eye stays open to 0.6 UI at the 250 mV slice, at 1 Gb/s PRBS7 with the 20 mV supply ripple of the eye bench,
+over the range below at every locked corner. The average is limited by the cancellation pair, which can steer at most
+half of its tail (16.0 uA at ss_cold, 26.6 uA at ff_cold). The peak-to-peak is limited by the ripple that the upper
+detector's 60 fF couples in from VDD, 0.73 uA peak-to-peak at the input, and without it by the 250 mV slice against
+the transimpedance. Both peak-to-peak figures come from transients without device noise, beside 83.6 nA rms of input
+noise from .noise at ss_hot.
+
+| Figure | Value | Worst corner | Limited by |
+|---|---|---|---|
+| Largest average photocurrent per detector, 4 uA peak-to-peak | 16 uA | ss_cold | cancellation pair's half-tail |
+| Smallest peak-to-peak on 8 uA average, with ripple | 1.35 uA | ss_hot | supply ripple through the upper detector |
+| Smallest peak-to-peak on 8 uA average, no ripple | 0.41 uA | ff_cold | 250 mV slice against 812 kOhm |
+| Upper detector bias, VDD - V(INP), dark to largest average | 0.494 V to 0.547 V | | inputs held at 0.7 of VDD |
+| Lower detector bias, V(INN), dark to largest average | 1.191 V to 1.346 V | | inputs held at 0.7 of VDD |
+
+These figures come from `make input-range`, with the TIA extracted and the other blocks from their schematics.
+[Input range](input_range.md) holds every run at every corner, the limits per corner and the bias table.
 
 ## What the macro does not do
 
@@ -216,5 +247,6 @@ Every item that signoff/pending holds, with its reason:
 | Item | Reason |
 |---|---|
 | four_channel_array | not built yet (later work): four channels with shared bias, measured for crosstalk |
-| crossed_headroom_low_poly | unmet at a crossing outside the locked corners: ss, 1.71 V, 100 C with low poly and MIM leaves 0.008 V over VDSAT (TIA tails), because the constant-gm bias raises every tail current 1.65 times there; the bias mirror and the driver pair were widened for it, the tails were not (doc/crossed_corners.md) |
-| crossed_headroom_hot | unmet at crossings outside the locked corners: ff, sf and fs at 1.71 V and 100 C, and ff at 1.89 V and 0 C with high poly and MIM, leave 0.075 V to 0.099 V over VDSAT on the TIA's pair, cascodes and cancellation tail after three recorded attempts (doc/design_notes.md, doc/crossed_corners.md) |
+| crossed_headroom_low_poly | unmet at a crossing outside the locked corners (make crossed-corners): ss, 1.71 V, 100 C with low poly and MIM leaves -0.018 V over VDSAT on the TIA's cancellation tail (0.008 V before the integrator's reference went to 0.73 of VDD for the grid's start-up crossing), because the constant-gm bias raises every tail current 1.65 times there; the bias mirror and the driver pair were widened for it, the tails were not (doc/crossed_corners.md) |
+| crossed_headroom_hot | unmet at crossings outside the locked corners (make crossed-corners): ff, sf and fs at 1.71 V and 100 C, and ff at 1.89 V and 0 C with high poly and MIM, leave 0.050 V to 0.096 V over VDSAT on the TIA's pair, cascodes and cancellation tail after three recorded attempts (fs fell from 0.075 V to 0.050 V when the integrator's reference went to 0.73 of VDD) (doc/design_notes.md, doc/crossed_corners.md) |
+| grid_loop_crossover | unmet at seven of the 60 crossings outside the locked corners (make corner-grid): low poly and MIM at 0 C, and ss at 1.89 V and 100 C, put the offset loop's crossover at 1.00 MHz to 1.21 MHz against the project's 1 MHz (best figure 1.208 MHz at ss, 1.89 V, 0 C, low poly and MIM), and Zt(20 MHz) - Zt(2 MHz) at +1.04 dB and +1.22 dB against 1 dB at two of them; two recorded attempts (integrator arms of 1.8 and 1.7 Mohm) met the grid but left the loop's time constant at ss_cold too long for the acquire bench's record (doc/crossed_corners.md, doc/design_notes.md) |

@@ -57,7 +57,7 @@ ff_cold (1.89 V, 0 C, low poly and MIM). Beyond them, the ac, stability and star
 the ranges (five process corners, three passive corners, both supplies and both temperatures, 60 crossings, `make
 corner-grid`), and every short bench at eight of those crossings (`make crossed-corners`), with the TIA extracted.
 Every row holds over the grid except the offset loop's crossover, which reaches 1.21 MHz against the project's 1 MHz
-with low poly and MIM at 0 C (and with it Zt(20 MHz) - Zt(2 MHz) reaches +1.23 dB against 1 dB at two crossings), and
+with low poly and MIM at 0 C (and with it Zt(20 MHz) - Zt(2 MHz) reaches +1.22 dB against 1 dB at two crossings), and
 the headroom rule at five of the eight crossings. [Crossed corners](crossed_corners.md) gives
 every crossing.
 
@@ -126,12 +126,12 @@ eye over the same bits as the transistor record of `make eye-long`, and on acqui
 
 The model's bandwidth lies within about 0.1 % of the transistors' at every corner, because its poles are placed at
 the transistors' -3 dB point and its own AC run only confirms that the parameters reach the model intact. On the
-eye-long bits its eye is 0.01 UI wider than the transistors' at both corners, its crossing skew is 0.003 UI to
-0.004 UI smaller, and its loop wander is about a sixth smaller. After the light step it acquires 5 % to 8 % later,
-and its loop time constant is 5 % to 20 % shorter. The model's loop is an ideal integrator whose one pole sits at
-the lower -3 dB point, while the transistors' integrator has a gain of about 400 and drives a degenerated pair whose
-transconductance changes as it steers the average light. Read the model's PRBS15 eye as about 0.01 UI optimistic
-and its baseline wander as about a sixth low.
+eye-long bits its eye is 0.005 UI to 0.01 UI wider than the transistors' at every corner, its crossing skew is
+0.0004 UI to 0.004 UI smaller, and its loop wander is 12 % to 17 % smaller. After the light step it acquires 4 % to
+9 % later, and its loop time constant is 5 % to 19 % shorter. The model's loop is an ideal integrator whose one pole
+sits at the lower -3 dB point, while the transistors' integrator has a gain of about 400 and drives a degenerated
+pair whose transconductance changes as it steers the average light. Read the model's PRBS15 eye as about 0.01 UI
+optimistic and its baseline wander as about a sixth low.
 
 ## Input range and detector bias
 

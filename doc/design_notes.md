@@ -119,7 +119,7 @@ ngspice on the kit's corners unless an entry says otherwise.
   0.050 V, both listed as unmet before).
 - **Offset loop crossover of 1.21 MHz with low poly and MIM.** At 0 C with low poly and MIM the loop's crossover
   reaches 1.00 MHz to 1.21 MHz (ss, 1.89 V worst) against the project's 1 MHz, and Zt(20 MHz) - Zt(2 MHz) reaches
-  +1.04 dB and +1.23 dB at two of those crossings. The crossover follows 1/RC of the integrator's passives: low poly
+  +1.04 dB and +1.22 dB at two of those crossings. The crossover follows 1/RC of the integrator's passives: low poly
   and MIM add about 30 %, slow transistors 15 %, cold 18 % and the high supply 7 %. The grid spans 0.35 MHz to 1.21
   MHz, a ratio of 3.4 inside the window's 5, so only a slower loop can centre it. Arms of 1.8 Mohm met the grid
   (0.27 MHz to 0.94 MHz), and 1.7 Mohm reached 0.99 MHz, but either lengthens the loop's time constant under data
