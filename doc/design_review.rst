@@ -195,6 +195,6 @@ project today.
      - Both sources are controlled by the optical node against the bench's ground (node 0). Their current and their
        60 fF still hang from the rails of the tile, so the photocurrent returns through the package as in silicon.
      - tests/test_detector.py lifts the detectors' VSS by 10 mV with 8 uA of light and finds both photocurrents
-       unchanged within 0.1 nA (the old model gave -796 uA). On the new model the eye bench at tt and ss_hot gave
-       the old figures to the last digit (0.885 UI and 601.92 mV, 0.865 UI and 678.21 mV).
+       unchanged within 0.1 nA (the old model gave -796 uA). On the new model the eye bench at tt gave the old
+       figures to the last digit (0.885 UI, 601.92 mV, 0.00033 UI of skew), and 0.865 UI at ss_hot as before.
      - yes
