@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from misty_lens.records import RecordError, logged_value
+from misty_lens.records import RecordError, logged_value, read_log
 
 
 def worst(values, higher_is_worse=True):
@@ -25,9 +25,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     log = Path(arguments.folder) / "run.log"
     try:
-        if not log.is_file():
-            raise RecordError(f"{log} is missing")
-        text = log.read_text(errors="replace")
+        text = read_log(log)
         value = worst([logged_value(text, name) for name in arguments.readings], not arguments.lowest)
     except RecordError as error:
         print(f"{arguments.name} void: {error}", file=sys.stderr)

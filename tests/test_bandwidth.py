@@ -51,5 +51,11 @@ def test_worst_of_logged_readings(tmp_path, capsys):
     assert figures.main(["ripple_ua", "ripple_dark_ua", "ripple_lit_ua", "--folder", str(tmp_path)]) == 1
 
 
+def test_transient_operating_point_voids_the_reading(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("Note: Transient op finished successfully\nsupply_lit_ma = 24.8\n")
+    assert figures.main(["supply_ma", "supply_lit_ma", "--folder", str(tmp_path)]) == 1
+    assert "supply_ma =" not in capsys.readouterr().out
+
+
 def test_missing_record_fails(tmp_path):
     assert bandwidth.main(["--folder", str(tmp_path)]) == 1
