@@ -80,13 +80,34 @@ input-range: setup layout
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
+# The configurations run side by side, each on its share of the cores; CHECK_JOBS_name sets a share. The shares
+# keep the receiver's eight long power-up and acquisition runs and the array's seven eye runs in few waves.
+CHECK_JOBS_misty_lens ?= 5
+CHECK_JOBS_array ?= 3
+CHECK_JOBS_tia ?= 1
+
 check: test layout
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@rm -rf build/check
+	@mkdir -p build/check
+	@$(foreach config,$(CONFIGS),$(call check_one,$(config)) &) wait
+	@failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config ($$(cat build/check/$$name.seconds) s wall)"; \
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status)" = 0 || failed=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$failed
+
+check_name = $(basename $(notdir $(1)))
+define check_one
+( start=$$(date +%s); \
+  signoff run $(1) -j $(or $(CHECK_JOBS_$(call check_name,$(1))),1) >build/check/$(call check_name,$(1)).log 2>&1; \
+  echo $$? >build/check/$(call check_name,$(1)).status; \
+  echo $$(( $$(date +%s) - start )) >build/check/$(call check_name,$(1)).seconds )
+endef
 
 layout: build/layout/tia.gds
 
