@@ -12,8 +12,13 @@ from pathlib import Path
 
 from misty_lens.records import RecordError, logged_value
 
-CONFIGS = {"misty_lens": "signoff/misty_lens.toml", "tia": "signoff/tia.toml"}
-LOCKED = {"misty_lens": "signoff/misty_lens.limits.toml", "tia": "signoff/tia.limits.toml"}
+CONFIGS = {"misty_lens": "signoff/misty_lens.toml", "tia": "signoff/tia.toml", "array": "signoff/array.toml"}
+LOCKED = {
+    "misty_lens": "signoff/misty_lens.limits.toml",
+    "tia": "signoff/tia.limits.toml",
+    "array": "signoff/array.limits.toml",
+}
+RECEIVER = ["misty_lens", "tia"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SIGNOFF = Path("build/signoff")
 EYE_LONG = Path("build/eye_long/spec")
@@ -119,12 +124,12 @@ def source(row):
     return "extracted" if drawn(row["config"]) else "schematic"
 
 
-def rows_table(pending):
+def rows_table(pending, configs):
     lines = [
         "| Row | Origin | Limit | Min | Typ (tt) | Max | Unit | Source | Status |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    for config in CONFIGS:
+    for config in configs:
         found = values_of(config)
         for row in rows_of(config):
             readings = found.get(row["name"], [])
@@ -225,13 +230,13 @@ def pending_list():
     return keys, table
 
 
-def run_stamp():
-    report = SIGNOFF / "misty_lens" / "report.json"
+def run_stamp(config="misty_lens"):
+    report = SIGNOFF / config / "report.json"
     if not report.is_file():
         raise RecordError(f"{report} is missing: run make check first")
     verdict = json.loads(report.read_text()).get("verdict", "unknown")
     when = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"the sign-off run of {when} (`make check`, verdict of signoff/misty_lens.toml: {verdict})"
+    return f"the sign-off run of {when} (`make check`, verdict of {CONFIGS[config]}: {verdict})"
 
 
 def main(argv=None):
@@ -243,7 +248,9 @@ def main(argv=None):
         pending, pending_table = pending_list()
         fields = {
             "RUN": run_stamp(),
-            "ROWS": rows_table(pending),
+            "ROWS": rows_table(pending, RECEIVER),
+            "ARRAY_RUN": run_stamp("array"),
+            "ARRAY_ROWS": rows_table(pending, ["array"]),
             "MODEL_PARAMETERS": model_parameters(),
             "MODEL_COMPARISON": model_comparison(),
             "PENDING": pending_table,

@@ -198,3 +198,49 @@ project today.
        unchanged within 0.1 nA (the old model gave -796 uA). On the new model the eye bench at tt gave the old
        figures to the last digit (0.885 UI, 601.92 mV, 0.00033 UI of skew), and 0.865 UI at ss_hot as before.
      - yes
+   * - 22
+     - A 1 ms ramp of the whole array with the 100 MHz ripple needs about 2 million time steps, over 30 minutes a
+       corner. Judging each bias branch against its typical current also fails by design at ss_cold, where the
+       constant-gm core gives 0.7 of typical.
+     - high
+     - The array_startup bench runs shared_bias with each channel's own bias load (its NBIAS diode and bypass from
+       channel.spice, its tails lumped into one device) behind the package and the array's rails, ripple off, on
+       1 us and 1 ms ramps. Each branch settles against its own final value, and the spread is taken against the
+       mean of the four. The whole array is never powered up with data in CI.
+     - ``array_bias_startup`` and ``array_branch_spread`` at every corner (the spread on 20 mismatch samples), 3 s to
+       13 s of one core a run, and the fault ``branch_gate_on_drain``, one branch with its gate on its own drain.
+     - yes
+   * - 23
+     - A crosstalk sweep that stops at 1 GHz misses the package resonance. 8 pF of undamped decoupling with the
+       2 nH bond-wire loop resonates near 1.3 GHz and was estimated to give -27 dB to -34 dB of crosstalk there.
+     - medium
+     - Each tile carries 25 pF of MIM decoupling behind 34 ohm of poly (100 pF and 8.5 ohm in all, about 1.9 times
+       sqrt(L/C)), so the rail impedance rises to a plateau of 7 ohm to 9 ohm and has no resonance up to 3 GHz. The
+       sweep runs from 1 MHz to 3 GHz.
+     - ``array_crosstalk`` at every corner prints the worst pair and frequency, the adjacent and far pairs, the rail
+       impedance from every tile and how far it falls back after its largest value (``array_rail_peaking``, at most
+       3 dB). On a scratch copy with an undamped 8 pF the rail peaked at 49 ohm near 1 GHz and fell 19.6 dB, but the
+       crosstalk read only -52.5 dB, because the aggressor's own chain draws part of the photocurrent back from its
+       rails in that band.
+     - yes
+   * - 24
+     - Aggressors that send the victim's own pattern a fraction of a bit late hold the victim's bit for most of each
+       bit, so crosstalk adds in phase and can widen the eye, and one fixed phase puts every glitch at one sampling
+       point.
+     - medium
+     - Channel 1, which has two neighbours, sends the eye bench's pattern. Channels 0, 2 and 3 send it shifted by 32,
+       64 and 96 bits, channel 2 inverted. At ss_hot the aggressors also start 0.25, 0.5 and 0.75 UI late.
+     - ``array_eye`` at every corner (every channel judged against its own bits) and
+       ``array_eye_width_late_aggressors`` at ss_hot.
+     - yes
+   * - 25
+     - With the pads at one end and 20 um rails the far tile would lose about 22 mV a rail at ss_hot on top of the
+       pads' drop, and the TIA's levels follow the local supply, while the array's rows checked no headroom.
+     - medium
+     - The pads sit in the middle and the rails are 40 um of met5, about 3 mV a rail to the far tile at ss_hot. The
+       package alone still takes 10 mV of supply, so with the receiver's full bias current the cancellation pair's
+       input sources kept 0.096 V over VDSAT on one of 20 mismatch samples at ss_hot. Each shared_bias branch is
+       61/64 of the receiver's bias output (95 uA at tt), which gives 0.113 V.
+     - ``array_offset`` on every channel at ss_hot and ss_cold, dark and lit, 20 mismatch samples:
+       ``array_headroom``, ``array_steered_fraction`` and ``array_rail_drop`` (at most 10 mV).
+     - yes

@@ -7,6 +7,8 @@ shunt-feedback TIA sees a true differential signal and needs no dummy input. A t
 CML driver bring the data to full swing into 100 fF per side. An offset-cancellation loop integrates the limiter
 output and steers a degenerated current pair at the TIA inputs, which removes the average photocurrent and the offset
 of the chain. A constant-gm beta multiplier biases every tail, so gm tracks the poly load resistors over corners.
+A four-channel array of the same channel at a fiber ribbon's 250 um pitch shares one bias core and is signed off in
+a configuration of its own, with its package, rails and crosstalk.
 
 ```
         VDD
@@ -99,6 +101,86 @@ SOURCEN and CANTAIL, which are labelled in the layout.
 
 ![TIA layout](doc/tia_layout.png)
 
+## The four-channel array
+
+receiver_array serves a four-fiber ribbon. Four channels sit side by side at 250 um pitch, each with its own pair of
+detectors at the detector edge, and one shared_bias core between the two middle channels feeds each of them a bias
+current of its own. A channel is the receiver's chain (TIA, three limiter stages, driver and offset integrator,
+unchanged) on a local NMOS diode and 4 pF bypass, which turn that current into the channel's own NBIAS against the
+channel's own VSS. We distribute current rather than a bias voltage, because a shared NBIAS would turn every
+millivolt of ground drop between tiles into about 1 % of tail current. The diode and bypass sit in a subcircuit of
+their own (channel_bias), where a channel's branch can later be cut and clamped without touching the others.
+
+```
+   IN0P/N  IN1P/N  IN2P/N  IN3P/N        detector edge, 250 um pitch
+     |       |       |       |
+  +------+------+------+------+
+  | ch 0 | ch 1 | ch 2 | ch 3 |          channel: tia, la1-la3, cml, offset_integrator,
+  +--^---+--^---+--^---+--^---+                   channel_bias (NBIAS diode and bypass)
+     |IB0   |IB1   |IB2   |IB3
+  +--+------+------+------+---+
+  |  shared_bias, pads in the  |         one beta multiplier and start-up, four PMOS branches
+  |  middle of the array       |
+  +---------------------------+
+   OUT0P/N OUT1P/N OUT2P/N OUT3P/N        logic edge
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | pads in the middle of the array, one bond wire each |
+| INkP, INkN | input | channel k's detectors, as INP and INN of the receiver |
+| OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
+| DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
+
+Each shared_bias branch is 61/64 of the receiver's bias output (95 uA at tt), because the far tile sits about
+16 mV below the supply source at ss_hot behind the package and rails, and at the full current the cancellation
+pair's input sources kept only 0.096 V over VDSAT on one mismatch sample. The rails are 40 um of met5 from the pads
+to each side (res_generic_m5), about 3 mV a rail to the far tile at ss_hot. Each tile carries 25 pF of MIM
+decoupling behind 34 ohm of poly, 100 pF and 8.5 ohm in all against the 2 nH of the two bond wires, so the rail
+impedance seen from a tile rises to a plateau of 7 ohm to 9 ohm without a resonance up to 3 GHz. The estimated
+coupling between neighbouring tiles is 0.5 fF between each pair of facing input and output wires and 1 fF between
+the bias wires that run together past a tile.
+
+The array's benches feed VDD and VSS each through 1 nH and 0.2 ohm from the ideal source, with the 20 mV, 100 MHz
+ripple of the eye rows applied at the source. Every detector pair hangs from its own tile's rails and is controlled
+by its own optical node against the bench's ground, so each channel's photocurrent returns through the package as in
+silicon.
+
+Every figure below is the worst over the array's runs in one `signoff run signoff/array.toml` of `make check` in
+the working tree of the design as committed. Every channel simulates the extracted TIA, with the other blocks and the
+array's wiring from their schematics and estimates. Rows marked "project" are our own, from the design review of the
+array. doc/datasheet.md gives every row with its minimum, typical and maximum.
+
+| Figure | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Lowest eye width of the four channels, 1 Gb/s PRBS7, three aggressors, ripple at the source | at least 0.6 UI | 0.78 UI | ss_hot | array_eye |
+| Lowest eye width at tt alone | at least 0.6 UI | 0.815 UI | tt | array_eye |
+| Lowest eye width, aggressors 0.25, 0.5 and 0.75 UI late (project) | at least 0.6 UI | 0.775 UI | ss_hot, 0.75 UI | array_eye |
+| Eye penalty against the single receiver in the same run (project, reported) | none | 0.08 UI | ss_hot | array_eye |
+| Crosstalk, worst pair, 1 MHz to 3 GHz (reported; project limit) | at most -40 dB | -56.3 dB | ss_cold, channel 3 into 2 | array_crosstalk |
+| Rail impedance seen from a tile, 1 MHz to 3 GHz (project, reported) | none | 9.0 ohm | ss_hot | array_crosstalk |
+| Fall of the rail impedance after its largest value (project) | at most 3 dB | 1.3 dB | ff_cold | array_crosstalk |
+| Shared bias start-up, every branch within 5 %, 1 us and 1 ms ramps | at most 10 us | 2.66 us | ss_hot, 1 us | array_startup |
+| Branch spread against the mean of the four, 20 samples (project) | at most 5 % | 0.65 % | tt | array_startup |
+| Smallest VDS minus VDSAT, every channel, dark and lit, 20 samples (project) | at least 0.1 V | 0.113 V | ss_hot | array_offset |
+| Steered share of a cancellation half-tail at 8 uA, 20 samples (project) | at most 0.8 | 0.60 | ss_cold | array_offset |
+| Drop of either rail from the pads to the far tile (project) | at most 10 mV | 3.1 mV | ss_hot | array_offset |
+| Supply current of the array, 8 uA on every channel (project, reported) | none | 24.8 mA | tt | array_supply |
+
+A planted fault, one shared_bias branch drawn with its gate on its own drain, must fail the branch spread row (that
+branch carries about three times the others' current). The eye penalty and the crossing skew of -0.03 UI to
+-0.06 UI that comes with it are the aggressors' data reaching each victim through the package: the design notes
+record the runs that separate it.
+
+![Array crosstalk](doc/array_crosstalk.png) ![Array eye](doc/array_eye.png)
+
+Not modelled: the substrate (tiles couple only through the rails, the bias wires and the estimated wire
+capacitance), optical crosstalk between neighbouring detectors, the inductance of the on-chip rails, and the layout
+of everything but the TIA. Every channel of the array simulates the extracted TIA with the other blocks and the
+array's wiring from their schematics and estimates. The whole array is not powered up with data in CI (a 15 us
+record of four channels would take over an hour a corner); the single receiver's power-up and acquisition rows
+stand for the channel, and array_startup shows that the shared core brings every branch up.
+
 ## Getting started
 
 The machine needs ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and the `signoff` command,
@@ -142,6 +224,9 @@ and a half of one core at each corner.
 | circuits/cml_driver.spice | VDD VSS INP INN OUTP OUTN NBIAS | lvt pair with 200 ohm loads into 100 fF | 1.5 mA |
 | circuits/offset_integrator.spice | VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS | 1.4 Mohm arms, 5 pF per side, two-stage Miller OTA (DC gain above 380) with its own common-mode loop, 14 kohm and 1 pF output filter | 0.09 mA |
 | circuits/receiver.spice | VDD VSS INP INN OUTP OUTN | top level and receiver_core, with wire loads between the blocks | 6.56 mA |
+| circuits/shared_bias.spice | VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 | the bias core and start-up of bias.spice with four PMOS branches of 95 uA (array) | 0.43 mA |
+| circuits/channel.spice | VDD VSS INP INN OUTP OUTN IBIAS | the receiver's chain with wire loads on channel_bias, a local NBIAS diode and 4 pF bypass (array) | 6.1 mA |
+| circuits/receiver_array.spice | see the pin table above | four channels, shared_bias, bias wires and neighbour coupling, and array_supply (rails and damped decoupling) | 24.8 mA |
 
 The TIA and integrator bring the break nets of their loops out as pins (FBP, FBN, CMO, CMI), which receiver.spice
 joins. The stability bench instantiates receiver_core, whose ports include every break pair, and opens each loop
@@ -172,6 +257,11 @@ doc/design_review.rst keeps the findings of the design reviews with the run that
 | benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | 4 corners, by hand |
 | model/characterise.py (command bench model) | bw_error_pct, eye_width_prbs15_ui, baseline_wander_mv, and the comparison figures | 4 corners |
 | model/characterise.py (command bench model_compare) | the model on the eye-long bits (long_eye_width_ui, skew, wander) and after a light step (acquire_us, loop_tau_us) | 4 corners |
+| benches/array_eye.spice (array.toml) | eye width of every channel with the other three running, the lowest, and the penalty against a single receiver in the same run | 4 corners, and at ss_hot with the aggressors 0.25, 0.5 and 0.75 UI late |
+| benches/array_crosstalk.spice (array.toml) | crosstalk_db (worst pair and frequency, 1 MHz to 3 GHz), adjacent and far pairs, rail impedance and its peaking | 4 corners |
+| benches/array_offset.spice (array.toml) | headroom_v, steered_fraction of every channel, rail_drop_mv, dark and lit | 20 samples at ss_hot and ss_cold |
+| benches/array_startup.spice (array.toml) | startup_us of every branch, branch_spread_pct against the mean of the four | 1 us and 1 ms ramps at 4 corners, the spread on 20 samples |
+| benches/array_supply.spice (array.toml) | supply_ma of the whole array with 8 uA on every channel | tt |
 
 The eye benches drive PRBS7 (benches/stimulus, written by misty_lens/prbs.py) through the detector models with
 100 ps edges, 6 uA to 10 uA per detector, starting at the 8 uA average, with 20 mV at 100 MHz on VDD. The detector
@@ -190,10 +280,21 @@ table (`show`) after each operating point, and misty_lens/headroom.py takes the 
 device that carries 2 uA or more and is not diode-connected. Steering comes from the cancellation pair's
 degeneration voltages.
 
-Four planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
+Five planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
 loop's phase margin, swapped terminals on the bias start-up device must fail the start-up row, integrating
 capacitors drawn 5 um a side instead of 50 um (a hundredth of the area) must close the model's PRBS15 eye through its
-loop pole, and one feedback resistor drawn 10 % long must fail the TIA's LVS.
+loop pole, one feedback resistor drawn 10 % long must fail the TIA's LVS, and one shared_bias branch drawn with its
+gate on its own drain must fail the array's branch spread.
+
+The array's eye bench drives channel 1, which has two neighbours, with the eye bench's own pattern, and channels 0,
+2 and 3 with the same PRBS7 shifted by 32, 64 and 96 bits, channel 2 inverted, so that no aggressor repeats the
+victim's bits in phase (benches/stimulus/array_prbs7_1g.spice). misty_lens/array_eye.py judges every channel against
+its own bits with the eye bench's rules. A single receiver on the victim's light, fed from its own ideal source with
+the same ripple, runs in the same deck, so the penalty compares the two at the same corner. Five receivers at the
+eye bench's 20 ps step bound took 9 to 11 minutes of one core a run, so this deck holds the truncation error seven
+times tighter with a 200 ps bound (7 minutes, widths within 0.005 UI). misty_lens/crosstalk.py divides each
+victim's output with one aggressor lit by the victim's own transimpedance at 20 MHz, and reads the rail impedance
+from a 1 A test current across each tile's rails.
 
 ## Behavioural model
 
@@ -226,5 +327,7 @@ transistor eye-long record and with the acquire bench.
 
 ## Not built yet
 
-The four-channel array is later work and stands in signoff/pending, with the crossings outside the locked corners
-where the headroom rule or the offset loop's crossover is not met.
+Only the TIA is drawn. The limiter, driver, integrator and both bias cells, the channel tile and the array are
+judged on their schematics with estimated wiring, and the macro has no power-down or loss-of-signal pins yet.
+signoff/pending lists the crossings outside the locked corners where the headroom rule or the offset loop's
+crossover is not met.

@@ -63,7 +63,7 @@ every crossing.
 
 ## Performance
 
-Every figure below comes from the sign-off run of 2026-12-21 06:59 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
+Every figure below comes from the sign-off run of 2026-12-21 10:26 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
 a corner where a row is sampled. Typ is the tt value (the median of its samples for a sampled row). Source says what
 was simulated:
 
@@ -128,6 +128,76 @@ Drawn by doc/plots.py (`make plots`) from the same sign-off run.
 | ![Model PRBS15 eye](eye_model_prbs15.png) | ![Power-up](powerup.png) |
 
 ![TIA layout](tia_layout.png)
+
+## Four-channel array
+
+receiver_array places four channels at a fiber ribbon's 250 um pitch, each with its own pair of detectors, around
+one shared bias core in the middle, next to the supply pads. Each channel is the receiver's chain, unchanged, on a
+bias current of its own from the core (95 uA at tt), which a local diode and 4 pF bypass turn into the channel's own
+NBIAS against its own VSS. The tiles share only the supply: each rail is 40 um of met5 from the pads, and each tile
+carries 25 pF of MIM decoupling behind 34 ohm of poly.
+
+```
+   IN0P/N  IN1P/N  IN2P/N  IN3P/N        detector edge, 250 um pitch
+     |       |       |       |
+  +------+------+------+------+
+  | ch 0 | ch 1 | ch 2 | ch 3 |          channel: tia, la1-la3, cml, offset_integrator,
+  +--^---+--^---+--^---+--^---+                   channel_bias (NBIAS diode and bypass)
+     |IB0   |IB1   |IB2   |IB3
+  +--+------+------+------+---+
+  |        shared_bias        |          one beta multiplier and start-up, four PMOS branches
+  +---------------------------+
+   OUT0P/N OUT1P/N OUT2P/N OUT3P/N        logic edge
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 V to 1.89 V at the package, pads in the middle of the array |
+| INkP, INkN | input | channel k's detectors, as INP and INN of the single receiver |
+| OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
+| DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
+
+The array is judged behind its package: 1 nH and 0.2 ohm in each of VDD and VSS from the source, with the 20 mV,
+100 MHz ripple applied at the source. In the eye rows channel 1 (two neighbours) sends the eye bench's PRBS7 and
+channels 0, 2 and 3 send it shifted by 32, 64 and 96 bits, channel 2 inverted, and every channel is judged against
+its own bits. Crosstalk is the victim's differential output per ampere of one aggressor's photocurrent over the
+victim's own transimpedance at 20 MHz, swept from 1 MHz to 3 GHz with every channel dark. Every figure below comes
+from the sign-off run of 2026-12-21 10:07 UTC (`make check`, verdict of signoff/array.toml: PASS), with every channel's TIA extracted and the rest of the array from its schematics and estimated
+wiring.
+
+| Row | Origin | Limit | Min | Typ (tt) | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors, typical corner (`array_eye_width_typical`) | specification | at least 0.6 | 0.815 | 0.815 | 0.815 | UI | extracted | met |
+| Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors (`array_eye_width`) | specification | at least 0.6 | 0.78 | 0.815 | 0.835 | UI | extracted | met |
+| Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz (reported) (`array_crosstalk`) | specification | reported | -57.29 | -56.51 | -56.29 | dB | extracted | reported |
+| Time from VDD reaching 1.71 V until every bias branch of the shared core settles within 5% of its final value, supply ramps of 1 us and 1 ms (`array_bias_startup`) | specification | at most 10 | 0 | 1.13 | 2.66 | us | extracted | met |
+| Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz; the floor catches a bench whose channels share nothing (`array_crosstalk_limit`) | project | -150 to -40 | -57.29 | -56.51 | -56.29 | dB | extracted | met |
+| Lowest eye width of the four channels with the three aggressors 0.25, 0.5 and 0.75 UI late against the victim (`array_eye_width_late_aggressors`) | project | at least 0.6 | 0.775 | not run at tt | 0.79 | UI | extracted | met |
+| Eye width of the single receiver at the same corner minus the lowest eye width of the array's channels (reported) (`array_eye_penalty`) | project | reported | 0.055 | 0.065 | 0.08 | UI | extracted | reported |
+| Smallest VDS minus VDSAT over every conducting transistor of the array, behind the package and rails, dark and with 8 uA on every channel (`array_headroom`) | project | at least 0.1 | 0.113 | not run at tt | 0.199 | V | extracted | met |
+| Largest share of a channel's cancellation half-tail steered with 8 uA of light per detector, behind the package and rails (`array_steered_fraction`) | project | at most 0.8 | 0.399 | not run at tt | 0.595 |  | extracted | met |
+| Largest drop of either rail from the pads to the far tile, with 8 uA on every channel (`array_rail_drop`) | project | at most 10 | 1.6 | not run at tt | 3.11 | mV | extracted | met |
+| Largest departure of a bias branch from the mean of the four at the end of the start-up run (`array_branch_spread`) | project | at most 5 | 0.0872 | 0.281 | 0.651 | % | extracted | met |
+| Largest impedance between VDD and VSS seen from a tile, 1 MHz to 3 GHz (reported) (`array_rail_impedance`) | project | reported | 6.88 | 7.67 | 8.98 | Ohm | extracted | reported |
+| Fall of the rail impedance seen from a tile after its largest value up to 3 GHz, worst tile; 0 dB while it still rises at 3 GHz. A damped network falls back a little through the channels' own capacitance across the rails; an undamped 8 pF rings with the bond wires and falls about 20 dB (`array_rail_peaking`) | project | at most 3 | 1.19 | 1.19 | 1.32 | dB | extracted | met |
+| Supply current of the whole array with 8 uA on every channel (reported) (`array_supply_current`) | project | reported | 24.76 | 24.76 | 24.76 | mA | extracted | reported |
+
+| | |
+|---|---|
+| ![Array crosstalk](array_crosstalk.png) | ![Array eye](array_eye.png) |
+
+Each channel's eye is 0.055 UI to 0.08 UI narrower than the single receiver's at the same corner, and carries
+-0.03 UI to -0.06 UI of crossing skew where the single receiver has 0.003 UI or less. Both come from the aggressors'
+data reaching the victim through the package. On scratch copies of the array eye bench at tt, the victim with its
+aggressors held dark, and the array with the package taken out, each came within 0.015 UI of the single receiver,
+and four times the decoupling halved the penalty (design notes, section "Four-channel array"). Small-signal
+crosstalk between adjacent channels is set by the estimated 0.5 fF between their facing input wires, and the rail
+path alone gives about -69 dB.
+
+Not modelled: the substrate, optical crosstalk between neighbouring detectors, the inductance of the on-chip rails,
+and the layout of the channel tile. The whole array is not powered up with data, because a 15 us record of four
+channels takes over an hour a corner. The single receiver's power-up and acquisition rows stand for each channel,
+and the array's start-up bench shows that the shared core brings every branch up behind the package.
 
 ## Behavioural model
 
@@ -237,8 +307,8 @@ These figures come from `make input-range`, with the TIA extracted and the other
 - There is no loss-of-signal detection, no output squelch and no power-down.
 - The macro does not bias or protect its detectors, and its inputs expect the two-detector arrangement above. One
   detector alone leaves the TIA's inputs unbalanced.
-- Only the TIA is drawn. The bias, limiter, driver and integrator are judged on their schematics with estimated
-  wire loads.
+- Only the TIA is drawn. The bias, limiter, driver and integrator, and the array's bias core, tiles and wiring,
+  are judged on their schematics with estimated wire loads.
 
 ## Open items
 
@@ -246,7 +316,6 @@ Every item that signoff/pending holds, with its reason:
 
 | Item | Reason |
 |---|---|
-| four_channel_array | not built yet (later work): four channels with shared bias, measured for crosstalk |
 | crossed_headroom_low_poly | unmet at a crossing outside the locked corners (make crossed-corners): ss, 1.71 V, 100 C with low poly and MIM leaves -0.018 V over VDSAT on the TIA's cancellation tail (0.008 V before the integrator's reference went to 0.73 of VDD for the grid's start-up crossing), because the constant-gm bias raises every tail current 1.65 times there; the bias mirror and the driver pair were widened for it, the tails were not (doc/crossed_corners.md) |
 | crossed_headroom_hot | unmet at crossings outside the locked corners (make crossed-corners): ff, sf and fs at 1.71 V and 100 C, and ff at 1.89 V and 0 C with high poly and MIM, leave 0.050 V to 0.096 V over VDSAT on the TIA's pair, cascodes and cancellation tail after three recorded attempts (fs fell from 0.075 V to 0.050 V when the integrator's reference went to 0.73 of VDD) (doc/design_notes.md, doc/crossed_corners.md) |
 | grid_loop_crossover | unmet at seven of the 60 crossings outside the locked corners (make corner-grid): low poly and MIM at 0 C, and ss at 1.89 V and 100 C, put the offset loop's crossover at 1.00 MHz to 1.21 MHz against the project's 1 MHz (best figure 1.208 MHz at ss, 1.89 V, 0 C, low poly and MIM), and Zt(20 MHz) - Zt(2 MHz) at +1.04 dB and +1.22 dB against 1 dB at two of them; two recorded attempts (integrator arms of 1.8 and 1.7 Mohm) met the grid but left the loop's time constant at ss_cold too long for the acquire bench's record (doc/crossed_corners.md, doc/design_notes.md) |

@@ -93,6 +93,61 @@ Drawn by doc/plots.py (`make plots`) from the same sign-off run.
 
 ![TIA layout](tia_layout.png)
 
+## Four-channel array
+
+receiver_array places four channels at a fiber ribbon's 250 um pitch, each with its own pair of detectors, around
+one shared bias core in the middle, next to the supply pads. Each channel is the receiver's chain, unchanged, on a
+bias current of its own from the core (95 uA at tt), which a local diode and 4 pF bypass turn into the channel's own
+NBIAS against its own VSS. The tiles share only the supply: each rail is 40 um of met5 from the pads, and each tile
+carries 25 pF of MIM decoupling behind 34 ohm of poly.
+
+```
+   IN0P/N  IN1P/N  IN2P/N  IN3P/N        detector edge, 250 um pitch
+     |       |       |       |
+  +------+------+------+------+
+  | ch 0 | ch 1 | ch 2 | ch 3 |          channel: tia, la1-la3, cml, offset_integrator,
+  +--^---+--^---+--^---+--^---+                   channel_bias (NBIAS diode and bypass)
+     |IB0   |IB1   |IB2   |IB3
+  +--+------+------+------+---+
+  |        shared_bias        |          one beta multiplier and start-up, four PMOS branches
+  +---------------------------+
+   OUT0P/N OUT1P/N OUT2P/N OUT3P/N        logic edge
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 V to 1.89 V at the package, pads in the middle of the array |
+| INkP, INkN | input | channel k's detectors, as INP and INN of the single receiver |
+| OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
+| DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
+
+The array is judged behind its package: 1 nH and 0.2 ohm in each of VDD and VSS from the source, with the 20 mV,
+100 MHz ripple applied at the source. In the eye rows channel 1 (two neighbours) sends the eye bench's PRBS7 and
+channels 0, 2 and 3 send it shifted by 32, 64 and 96 bits, channel 2 inverted, and every channel is judged against
+its own bits. Crosstalk is the victim's differential output per ampere of one aggressor's photocurrent over the
+victim's own transimpedance at 20 MHz, swept from 1 MHz to 3 GHz with every channel dark. Every figure below comes
+from @@ARRAY_RUN@@, with every channel's TIA extracted and the rest of the array from its schematics and estimated
+wiring.
+
+@@ARRAY_ROWS@@
+
+| | |
+|---|---|
+| ![Array crosstalk](array_crosstalk.png) | ![Array eye](array_eye.png) |
+
+Each channel's eye is 0.055 UI to 0.08 UI narrower than the single receiver's at the same corner, and carries
+-0.03 UI to -0.06 UI of crossing skew where the single receiver has 0.003 UI or less. Both come from the aggressors'
+data reaching the victim through the package. On scratch copies of the array eye bench at tt, the victim with its
+aggressors held dark, and the array with the package taken out, each came within 0.015 UI of the single receiver,
+and four times the decoupling halved the penalty (design notes, section "Four-channel array"). Small-signal
+crosstalk between adjacent channels is set by the estimated 0.5 fF between their facing input wires, and the rail
+path alone gives about -69 dB.
+
+Not modelled: the substrate, optical crosstalk between neighbouring detectors, the inductance of the on-chip rails,
+and the layout of the channel tile. The whole array is not powered up with data, because a 15 us record of four
+channels takes over an hour a corner. The single receiver's power-up and acquisition rows stand for each channel,
+and the array's start-up bench shows that the shared core brings every branch up behind the package.
+
 ## Behavioural model
 
 model/receiver.va is a continuous-time Verilog-A model for OpenVAF, with the receiver's six pins. It carries the
@@ -162,8 +217,8 @@ These figures come from `make input-range`, with the TIA extracted and the other
 - There is no loss-of-signal detection, no output squelch and no power-down.
 - The macro does not bias or protect its detectors, and its inputs expect the two-detector arrangement above. One
   detector alone leaves the TIA's inputs unbalanced.
-- Only the TIA is drawn. The bias, limiter, driver and integrator are judged on their schematics with estimated
-  wire loads.
+- Only the TIA is drawn. The bias, limiter, driver and integrator, and the array's bias core, tiles and wiring,
+  are judged on their schematics with estimated wire loads.
 
 ## Open items
 

@@ -157,6 +157,42 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Output common mode 14 mV low.** Channel-length modulation in the current copies that feed the sinks. L = 2 copies
   and L = 4 sinks bring it to 8 mV.
 
+## Four-channel array
+
+- **Headroom at ss_hot behind the package.** With each shared_bias branch at the receiver's full 4x of the mirror
+  (100 uA at tt), the array_offset bench found the cancellation pair's input sources 0.096 V over VDSAT on one of 20
+  mismatch samples at ss_hot, against 0.1 V. The package takes 10 mV of supply at 26 mA and the rails another 6 mV
+  to the far tile, and those sources' VSD follows 0.3 of the local supply less their degeneration drop. Wider rails
+  could return at most 2 mV of it. Each branch is now 61/64 of 4x (95 uA at tt), which lowers VDSAT and the
+  degeneration drop together and gives 0.113 V. The TIA itself stays as the single receiver has it.
+- **Rail impedance hump at ff_cold.** The first decoupling (25 pF a tile behind 27 ohm of res_generic_po, about
+  1.5 times sqrt(L/C) in all) left a hump of 6.3 ohm at 533 MHz at ff_cold, where low poly brings the resistors
+  down to about sqrt(L/C), and the impedance fell 2.2 dB from there to 3 GHz. 34 ohm a tile (1.9 times) puts the
+  largest impedance on the plateau near 1 GHz at every corner. 150 pF and 200 pF with proportionally smaller
+  resistors still showed a 1.8 dB to 1.9 dB hump at ff_cold for 1.5 to 2 times the area. The 1.2 dB to 1.3 dB
+  that remains after the plateau is the channels' own capacitance across the rails (about 4 pF) shunting the
+  resistors, not a resonance.
+- **Eye penalty from the aggressors' edges.** Every channel's eye is 0.06 UI to 0.08 UI narrower than the single
+  receiver's in the same run, with -0.03 UI to -0.06 UI of crossing skew where the single receiver has 0.003 UI or
+  less. At tt the victim alone with dark aggressors gave 0.87 UI, and the array without the package (1 fF and
+  1 mOhm in the bond wires) gave 0.875 UI on every channel with 0.001 UI of skew. So the aggressors' data reach
+  the victim through the package, and the one-signed skew says that what arrives does not depend on the direction
+  of the aggressors' edges. Our reading is that every differential stage draws a little extra supply current as it
+  passes balance, common to all four channels' edges, and that the rail bounce reaches each victim through its
+  detectors' 60 fF to either rail as an input current of one sign. That step was not separated in a run of its own
+  (the 100 MHz ripple hides it in the recorded supply current). 100 pF a tile behind 11 ohm (3.1 ohm of rail
+  impedance) halved the penalty at tt to 0.035 UI and the skew to -0.012 UI, for four times the decoupling area.
+  The eye rows hold with 0.18 UI of margin at the first size, so the smaller decoupling stays.
+- **Crosstalk set by the input wiring.** Small-signal crosstalk is -56 dB to -57 dB between adjacent channels and is
+  set by the 0.5 fF estimated between the facing input wires of neighbouring tiles. Without the coupling estimates
+  it reads -69 dB, which is the rail path. An undamped 8 pF on a scratch copy peaked the rail at 49 ohm near 1 GHz,
+  but the crosstalk read only -52.5 dB, because in that band the aggressor's own chain draws part of its
+  photocurrent back from its rails. The rail peaking row, not the crosstalk row, is what would catch a lost damping
+  resistor.
+- **Loop over file names in ngspice.** In the crosstalk and offset decks `name$variable.dat` and
+  `xch$channel.xtia` were read as variables called `variable.dat` and `channel.xtia`. The crosstalk deck writes
+  `crosstalk_lit{$lit}.dat`, and the offset deck names each channel in full.
+
 ## Stability bench
 
 - **TIA differential margin read 0.** With the offset loop closed, the TIA's return ratio at its break is nulled
