@@ -80,8 +80,7 @@ input-range: setup layout
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-# The configurations run side by side, each on its share of the cores; CHECK_JOBS_name sets a share. The shares
-# keep the receiver's eight long power-up and acquisition runs and the array's seven eye runs in few waves.
+# The configurations run side by side, each on its share of the cores; CHECK_JOBS_name sets a share.
 CHECK_JOBS_misty_lens ?= 5
 CHECK_JOBS_array ?= 3
 CHECK_JOBS_tia ?= 1

@@ -189,16 +189,23 @@ failing item is on the pending list in signoff/pending, which `make check` print
 
 ```
 make eye-typ     # Python environment, then the 1 Gb/s eye at tt, with its figures
-make check       # measurement tests, the TIA layout, signoff run on every configuration, then the pending list
+make check       # measurement tests, the TIA layout, signoff run on every configuration side by side, then the pending list
 ```
 
 `make eye-typ` creates a virtual environment in .venv with numpy and scipy, draws the TIA (the eye bench simulates
 its extraction) and runs the eye bench once through `signoff sim` at the typical corner, without the mismatch samples
 of the eye rows. On a clean clone with an empty HOME it took 49 s, most of it the Python packages. `make check` is
-what CI runs (through .ci/run, which also installs the system packages it needs). On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 10 min 6 s on 8 cores (59 CPU
-minutes), the measurement tests 23 s of it. The longest runs are the acquisition runs, 4.6 to 5.3 minutes of one
-core each with the TIA extracted, and the power-up runs, 3.5 to 4.0 minutes. The model bench takes about a minute
-and a half of one core at each corner.
+what CI runs (through .ci/run, which also installs the system packages it needs). It runs the measurement tests, draws
+the TIA, and then runs the three configurations side by side, misty_lens.toml on 5 cores, array.toml on 3 and
+tia.toml on 1 (CHECK_JOBS_name in the Makefile), and prints each one's output with its wall time.
+
+On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 40 min 43 s on 8 cores, the
+measurement tests 71 s of it. signoff/misty_lens.toml took 38 min 52 s, signoff/array.toml 27 min 53 s and
+signoff/tia.toml 41 s. The longest runs are the receiver's acquisition runs, up to 15 minutes of wall time with the
+machine full, and its power-up runs, about 11 minutes, followed by the array's eye runs, about 7 to 8 minutes each.
+This machine ran the same benches about twice as slowly as the earlier record of 10 min 6 s for the receiver alone
+(an acquisition run at tt alone now takes 11.3 minutes, against 4.6 to 5.3 minutes in that run), so the three
+configurations miss the 30 minutes that CI aims at here.
 
 | Target | What it does |
 |---|---|
