@@ -146,8 +146,8 @@ ripple of the eye rows applied at the source. Every detector pair hangs from its
 by its own optical node against the bench's ground, so each channel's photocurrent returns through the package as in
 silicon.
 
-Every figure below is the worst over the array's runs in one `signoff run signoff/array.toml` of `make check` in
-the working tree of the design as committed. Every channel simulates the extracted TIA, with the other blocks and the
+Every figure below is the worst over the array's runs in one `signoff run signoff/array.toml` of `make check` on a
+clean clone of the design as committed. Every channel simulates the extracted TIA, with the other blocks and the
 array's wiring from their schematics and estimates. Rows marked "project" are our own, from the design review of the
 array. doc/datasheet.md gives every row with its minimum, typical and maximum.
 
@@ -160,8 +160,8 @@ array. doc/datasheet.md gives every row with its minimum, typical and maximum.
 | Crosstalk, worst pair, 1 MHz to 3 GHz (reported; project limit) | at most -40 dB | -56.3 dB | ss_cold, channel 3 into 2 | array_crosstalk |
 | Rail impedance seen from a tile, 1 MHz to 3 GHz (project, reported) | none | 9.0 ohm | ss_hot | array_crosstalk |
 | Fall of the rail impedance after its largest value (project) | at most 3 dB | 1.3 dB | ff_cold | array_crosstalk |
-| Shared bias start-up, every branch within 5 %, 1 us and 1 ms ramps | at most 10 us | 2.66 us | ss_hot, 1 us | array_startup |
-| Branch spread against the mean of the four, 20 samples (project) | at most 5 % | 0.65 % | tt | array_startup |
+| Shared bias start-up, every branch within 5 %, 1 us and 1 ms ramps | at most 10 us | 2.65 us | ss_hot, 1 us | array_startup |
+| Branch spread against the mean of the four, 20 samples a corner (project) | at most 5 % | 0.82 % | ss_cold | array_startup |
 | Smallest VDS minus VDSAT, every channel, dark and lit, 20 samples (project) | at least 0.1 V | 0.113 V | ss_hot | array_offset |
 | Steered share of a cancellation half-tail at 8 uA, 20 samples (project) | at most 0.8 | 0.60 | ss_cold | array_offset |
 | Drop of either rail from the pads to the far tile (project) | at most 10 mV | 3.1 mV | ss_hot | array_offset |
@@ -199,9 +199,9 @@ what CI runs (through .ci/run, which also installs the system packages it needs)
 the TIA, and then runs the three configurations side by side, misty_lens.toml on 5 cores, array.toml on 3 and
 tia.toml on 1 (CHECK_JOBS_name in the Makefile), and prints each one's output with its wall time.
 
-On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 40 min 43 s on 8 cores, the
-measurement tests 71 s of it. signoff/misty_lens.toml took 38 min 52 s, signoff/array.toml 27 min 53 s and
-signoff/tia.toml 41 s. The longest runs are the receiver's acquisition runs, up to 15 minutes of wall time with the
+On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 39 min 54 s on 8 cores, the
+measurement tests 80 s of it. signoff/misty_lens.toml took 37 min 52 s, signoff/array.toml 26 min 21 s and
+signoff/tia.toml 49 s. The longest runs are the receiver's acquisition runs, up to 15 minutes of wall time with the
 machine full, and its power-up runs, about 11 minutes, followed by the array's eye runs, about 7 to 8 minutes each.
 This machine ran the same benches about twice as slowly as the earlier record of 10 min 6 s for the receiver alone
 (an acquisition run at tt alone now takes 11.3 minutes, against 4.6 to 5.3 minutes in that run), so the three

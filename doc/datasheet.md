@@ -63,7 +63,7 @@ every crossing.
 
 ## Performance
 
-Every figure below comes from the sign-off run of 2026-12-21 10:26 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
+Every figure below comes from the sign-off run of 2026-12-21 12:11 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
 a corner where a row is sampled. Typ is the tt value (the median of its samples for a sampled row). Source says what
 was simulated:
 
@@ -162,7 +162,7 @@ The array is judged behind its package: 1 nH and 0.2 ohm in each of VDD and VSS 
 channels 0, 2 and 3 send it shifted by 32, 64 and 96 bits, channel 2 inverted, and every channel is judged against
 its own bits. Crosstalk is the victim's differential output per ampere of one aggressor's photocurrent over the
 victim's own transimpedance at 20 MHz, swept from 1 MHz to 3 GHz with every channel dark. Every figure below comes
-from the sign-off run of 2026-12-21 10:07 UTC (`make check`, verdict of signoff/array.toml: PASS), with every channel's TIA extracted and the rest of the array from its schematics and estimated
+from the sign-off run of 2026-12-21 12:00 UTC (`make check`, verdict of signoff/array.toml: PASS), with every channel's TIA extracted and the rest of the array from its schematics and estimated
 wiring.
 
 | Row | Origin | Limit | Min | Typ (tt) | Max | Unit | Source | Status |
@@ -170,14 +170,14 @@ wiring.
 | Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors, typical corner (`array_eye_width_typical`) | specification | at least 0.6 | 0.815 | 0.815 | 0.815 | UI | extracted | met |
 | Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors (`array_eye_width`) | specification | at least 0.6 | 0.78 | 0.815 | 0.835 | UI | extracted | met |
 | Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz (reported) (`array_crosstalk`) | specification | reported | -57.29 | -56.51 | -56.29 | dB | extracted | reported |
-| Time from VDD reaching 1.71 V until every bias branch of the shared core settles within 5% of its final value, supply ramps of 1 us and 1 ms (`array_bias_startup`) | specification | at most 10 | 0 | 1.13 | 2.66 | us | extracted | met |
+| Time from VDD reaching 1.71 V until every bias branch of the shared core settles within 5% of its final value, supply ramps of 1 us and 1 ms (`array_bias_startup`) | specification | at most 10 | 0 | 1.13 | 2.65 | us | extracted | met |
 | Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz; the floor catches a bench whose channels share nothing (`array_crosstalk_limit`) | project | -150 to -40 | -57.29 | -56.51 | -56.29 | dB | extracted | met |
 | Lowest eye width of the four channels with the three aggressors 0.25, 0.5 and 0.75 UI late against the victim (`array_eye_width_late_aggressors`) | project | at least 0.6 | 0.775 | not run at tt | 0.79 | UI | extracted | met |
 | Eye width of the single receiver at the same corner minus the lowest eye width of the array's channels (reported) (`array_eye_penalty`) | project | reported | 0.055 | 0.065 | 0.08 | UI | extracted | reported |
 | Smallest VDS minus VDSAT over every conducting transistor of the array, behind the package and rails, dark and with 8 uA on every channel (`array_headroom`) | project | at least 0.1 | 0.113 | not run at tt | 0.199 | V | extracted | met |
 | Largest share of a channel's cancellation half-tail steered with 8 uA of light per detector, behind the package and rails (`array_steered_fraction`) | project | at most 0.8 | 0.399 | not run at tt | 0.595 |  | extracted | met |
 | Largest drop of either rail from the pads to the far tile, with 8 uA on every channel (`array_rail_drop`) | project | at most 10 | 1.6 | not run at tt | 3.11 | mV | extracted | met |
-| Largest departure of a bias branch from the mean of the four at the end of the start-up run (`array_branch_spread`) | project | at most 5 | 0.0872 | 0.281 | 0.651 | % | extracted | met |
+| Largest departure of a bias branch from the mean of the four at the end of the start-up run (`array_branch_spread`) | project | at most 5 | 0.0808 | 0.281 | 0.817 | % | extracted | met |
 | Largest impedance between VDD and VSS seen from a tile, 1 MHz to 3 GHz (reported) (`array_rail_impedance`) | project | reported | 6.88 | 7.67 | 8.98 | Ohm | extracted | reported |
 | Fall of the rail impedance seen from a tile after its largest value up to 3 GHz, worst tile; 0 dB while it still rises at 3 GHz. A damped network falls back a little through the channels' own capacitance across the rails; an undamped 8 pF rings with the bond wires and falls about 20 dB (`array_rail_peaking`) | project | at most 3 | 1.19 | 1.19 | 1.32 | dB | extracted | met |
 | Supply current of the whole array with 8 uA on every channel (reported) (`array_supply_current`) | project | reported | 24.76 | 24.76 | 24.76 | mA | extracted | reported |

@@ -193,7 +193,7 @@ ngspice on the kit's corners unless an entry says otherwise.
   receiver's eight power-up and acquisition runs went in two waves and the receiver took 36 minutes. Putting those
   benches first in its configuration changed nothing, because signoff queues runs in the order of the rows, the
   locked rows first, so they start after about 110 shorter runs whatever the bench order. 5 cores for the receiver
-  and 3 for the array gave 39 and 28 minutes on a clean clone. On this machine an acquisition run alone took
+  and 3 for the array gave 38 and 26 minutes on a clean clone. On this machine an acquisition run alone took
   11.3 minutes, against 4.6 to 5.3 minutes in the CI record before the array, so the receiver's two long benches set
   the time, and the array's eye runs (about 7 minutes each with five receivers in the deck) are not on that path.
 - **Loop over file names in ngspice.** In the crosstalk and offset decks `name$variable.dat` and
