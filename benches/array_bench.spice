@@ -24,7 +24,13 @@ Xdetectors2 OPT2 DVDD2 DVSS2 IN2P IN2N detectors
 Xdetectors3 OPT3 DVDD3 DVSS3 IN3P IN3N detectors
 
 Xarray VDD VSS IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N
-+ DVDD0 DVSS0 DVDD1 DVSS1 DVDD2 DVSS2 DVDD3 DVSS3 receiver_array
++ DVDD0 DVSS0 DVDD1 DVSS1 DVDD2 DVSS2 DVDD3 DVSS3 PD0 PD1 PD2 PD3 receiver_array
+
+* every channel up
+Vpd0 PD0 0 DC 0
+Vpd1 PD1 0 DC 0
+Vpd2 PD2 0 DC 0
+Vpd3 PD3 0 DC 0
 
 * 100 fF per output
 Cload0p OUT0P 0 100f

@@ -13,7 +13,7 @@ Lvss VSS PADVSS 1n
 Rvss PADVSS 0 0.2
 
 * shared core at the pads
-Xbias VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 shared_bias
+Xbias VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 PD0 PD1 PD2 PD3 shared_bias
 
 * rails and decoupling of the array
 Xsupply VDD VSS DVDD0 DVSS0 DVDD1 DVSS1 DVDD2 DVSS2 DVDD3 DVSS3 array_supply
@@ -29,23 +29,27 @@ Cibias23 IBIAS2 IBIAS3 1f
 * channel bias loads
 * Each channel's tails are lumped into one device with its drain on the tile's VDD, about 8 pF of gate, as in
 * the single receiver's start-up bench. The 0 V sources sense each branch where its wire reaches the channel.
-Vbranch0 IBIAS0 NBIAS0 0
-Xload0 DVSS0 NBIAS0 channel_bias
+Vbranch0 IBIAS0 BRANCH0 0
+Xload0 DVDD0 DVSS0 BRANCH0 NBIAS0 PD0 channel_bias
+Vpd0 PD0 0 DC 0
 Xtails0 DVDD0 NBIAS0 DVSS0 DVSS0 sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=250 ad=290 as=290 pd=2145 ps=2145
 Cnbias0 NBIAS0 DVSS0 45f
 
-Vbranch1 IBIAS1 NBIAS1 0
-Xload1 DVSS1 NBIAS1 channel_bias
+Vbranch1 IBIAS1 BRANCH1 0
+Xload1 DVDD1 DVSS1 BRANCH1 NBIAS1 PD1 channel_bias
+Vpd1 PD1 0 DC 0
 Xtails1 DVDD1 NBIAS1 DVSS1 DVSS1 sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=250 ad=290 as=290 pd=2145 ps=2145
 Cnbias1 NBIAS1 DVSS1 45f
 
-Vbranch2 IBIAS2 NBIAS2 0
-Xload2 DVSS2 NBIAS2 channel_bias
+Vbranch2 IBIAS2 BRANCH2 0
+Xload2 DVDD2 DVSS2 BRANCH2 NBIAS2 PD2 channel_bias
+Vpd2 PD2 0 DC 0
 Xtails2 DVDD2 NBIAS2 DVSS2 DVSS2 sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=250 ad=290 as=290 pd=2145 ps=2145
 Cnbias2 NBIAS2 DVSS2 45f
 
-Vbranch3 IBIAS3 NBIAS3 0
-Xload3 DVSS3 NBIAS3 channel_bias
+Vbranch3 IBIAS3 BRANCH3 0
+Xload3 DVDD3 DVSS3 BRANCH3 NBIAS3 PD3 channel_bias
+Vpd3 PD3 0 DC 0
 Xtails3 DVDD3 NBIAS3 DVSS3 DVSS3 sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=250 ad=290 as=290 pd=2145 ps=2145
 Cnbias3 NBIAS3 DVSS3 45f
 

@@ -15,7 +15,8 @@ Vsupply VDD 0 DC {vdd}
 Vopt OPT 0 DC 0 AC 1
 Itest INN INP DC 0
 Xdetectors OPT VDD 0 INP INN detectors
-Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN TIAP TIAN TCM TCM INTP INTN CANP CANN ICM ICM receiver_core
+Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN TIAP TIAN TCM TCM INTP INTN CANP CANN ICM ICM PD receiver_core
+Vpd PD 0 DC 0
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f
 

@@ -10,6 +10,8 @@
 .include detector.spice
 
 Xdetectors OPT VDD 0 INP INN detectors
-Xreceiver VDD 0 INP INN OUTP OUTN receiver
+Xreceiver VDD 0 INP INN OUTP OUTN PD receiver
+* powered up
+Vpd PD 0 DC 0
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f

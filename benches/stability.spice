@@ -13,7 +13,8 @@
 Vsupply VDD 0 DC {vdd}
 Vopt OPT 0 DC 0
 Xdetectors OPT VDD 0 INP INN detectors
-Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN FBP FBN TCMO TCMI INTP INTN CANP CANN ICMO ICMI receiver_core
+Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN FBP FBN TCMO TCMI INTP INTN CANP CANN ICMO ICMI PD receiver_core
+Vpd PD 0 DC 0
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f
 

@@ -4,7 +4,8 @@
 
 * The DC value serves .op and .dc, while the transient starts from the PWL at 0 V.
 VDD vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
-Xbias vdd 0 nbias bias
+Xbias vdd 0 nbias pd bias
+Vpd pd 0 DC 0
 
 * receiver tails, about 8 pF of gate
 Xtails vdd nbias 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=250 ad=290 as=290 pd=2145 ps=2145

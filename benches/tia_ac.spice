@@ -9,10 +9,11 @@
 Vsupply VDD 0 DC {vdd}
 Vopt OPT 0 DC 0 AC 1
 Xdetectors OPT VDD 0 INP INN detectors
-Xbias VDD 0 NBIAS bias
+Xbias VDD 0 NBIAS PD bias
+Vpd PD 0 DC 0
 
 * loops closed as in receiver_core
-Xtia VDD 0 INP INN OUTP OUTN OUTP OUTN CM CM CANP CANN NBIAS tia
+Xtia VDD 0 INP INN OUTP OUTN OUTP OUTN CM CM CANP CANN NBIAS PD tia
 Xload VDD 0 OUTP OUTN LAP LAN NBIAS la_stage
 
 * The integrator holds the pair's gates near 3/4 of VDD (1.27 V to 1.42 V); 1 Mohm keeps that hold quiet at AC.

@@ -1,5 +1,5 @@
 * misty-lens constant-gm bias, NBIAS at 25 uA per 4 um of tail width (tt)
-.subckt bias VDD VSS NBIAS
+.subckt bias VDD VSS NBIAS PD
 
 * beta multiplier core
 * unit device, long L for matching
@@ -33,10 +33,23 @@ XC1 NBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 
 * start-up
 * weak pull-up, under 1 uA; at L = 20 the model fails its own parameter check (Pclm < 0)
-XM8 kick VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its gate is on PD, so in power-down it neither restarts the core nor fights the kick clamp.
+XM8 kick PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * outruns the pull-up 4x or more once the core runs
 XM9 kick ngate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * source on ngate, so its VGS goes negative once the core runs
 XM10 pgate kick ngate VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+
+* power-down
+XM11 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clamps
+* Each holds its node at the rail that turns the core off. The kick node is clamped too, because a floating kick
+* would let XM10 conduct from the pgate clamp into the ngate clamp.
+XM13 pgate PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14 ngate PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM15 kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM16 NBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

@@ -3,19 +3,33 @@
 * branch termination
 * The branch current from shared_bias becomes this channel's NBIAS against this channel's own VSS, so no bias
 * voltage crosses the array.
-.subckt channel_bias VSS NBIAS
+.subckt channel_bias VDD VSS IBIAS NBIAS PD
 * four 4 um tail units, 100 uA, as in the single receiver's bias
 XM1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * 4 pF bypass against VDD ripple
 XC1 NBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+
+* power-down steering
+* A downed channel sends its branch into a copy of XM1, so the branch PMOS keeps its drain voltage and stays
+* saturated. Cutting the branch instead would pull about 1 pC from the shared core's gate and step the live
+* channels' current.
+* about 8 mV across it at 95 uA
+XM2 IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XM3 IBIAS PD DUMMY VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XM4 DUMMY DUMMY VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* NBIAS clamp
+XM5 NBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PD inverter
+XM6 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends channel_bias
 
-.subckt channel VDD VSS INP INN OUTP OUTN IBIAS
-Xtia VDD VSS INP INN TIAP TIAN TIAP TIAN TCM TCM CANP CANN IBIAS tia
-Xlimiter VDD VSS TIAP TIAN SENSP SENSN IBIAS limiting_amp
-Xdriver VDD VSS SENSP SENSN OUTP OUTN IBIAS cml_driver
-Xintegrator VDD VSS SENSP SENSN CANP CANN ICM ICM IBIAS offset_integrator
-Xbias VSS IBIAS channel_bias
+.subckt channel VDD VSS INP INN OUTP OUTN IBIAS PD
+Xtia VDD VSS INP INN TIAP TIAN TIAP TIAN TCM TCM CANP CANN NBIAS PD tia
+Xlimiter VDD VSS TIAP TIAN SENSP SENSN NBIAS limiting_amp
+Xdriver VDD VSS SENSP SENSN OUTP OUTN NBIAS cml_driver
+Xintegrator VDD VSS SENSP SENSN CANP CANN ICM ICM NBIAS PD offset_integrator
+Xbias VDD VSS IBIAS NBIAS PD channel_bias
 
 * wire loads, 0.15 fF/um over the receiver's floorplan
 * The TIA sits at the detector edge and its extraction holds the input wiring, so INP and INN get no estimate here.
@@ -27,5 +41,5 @@ Coutp OUTP VSS 5f
 Coutn OUTN VSS 5f
 Ccanp CANP VSS 30f
 Ccann CANN VSS 30f
-Cnbias IBIAS VSS 45f
+Cnbias NBIAS VSS 45f
 .ends channel

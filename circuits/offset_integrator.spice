@@ -1,6 +1,6 @@
 * misty-lens offset integrator
 
-.subckt offset_integrator VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS
+.subckt offset_integrator VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS PD
 
 * input arms
 * 1.4 Mohm against 5 pF, offset loop crossover 0.71 to 0.89 MHz over corners
@@ -75,11 +75,15 @@ XC10 OUTN SENSE sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * VDSAT at ss_hot. At 3/4 of VDD the lit offset loop at 1.71 V, 100 C and low poly failed the stability bench's
 * sign check once the bias held its current at 1.71 V, its return ratio turning over below 10 Hz. A lower output
 * common mode moves it clear.
-XR11 VDD REF VSS sky130_fd_pr__res_high_po W=0.35 L=88
+XR11 STRING REF VSS sky130_fd_pr__res_high_po W=0.35 L=88
 XR12 REF TAP1 VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR13 TAP1 TAP2 VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR14 TAP2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XC11 REF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* power-down switch
+* Opens the string in power-down. Under 1 kohm at ss_hot, because a drop here lowers CANP and CANN and the
+* cancellation tail keeps only 0.108 V over VDSAT there.
+XM17 STRING PD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * error amplifier
 * small, for a loop gain near 45 with the output nodes as its dominant pole

@@ -1,12 +1,12 @@
 * misty-lens receiver top level
 
 * Every loop-break pair is a port here, so the stability bench can open the loops of the real top level.
-.subckt receiver_core VDD VSS INP INN OUTP OUTN TIAP TIAN FBP FBN TCMO TCMI INTP INTN CANP CANN ICMO ICMI
-Xtia VDD VSS INP INN TIAP TIAN FBP FBN TCMO TCMI CANP CANN NBIAS tia
+.subckt receiver_core VDD VSS INP INN OUTP OUTN TIAP TIAN FBP FBN TCMO TCMI INTP INTN CANP CANN ICMO ICMI PD
+Xtia VDD VSS INP INN TIAP TIAN FBP FBN TCMO TCMI CANP CANN NBIAS PD tia
 Xlimiter VDD VSS TIAP TIAN SENSP SENSN NBIAS limiting_amp
 Xdriver VDD VSS SENSP SENSN OUTP OUTN NBIAS cml_driver
-Xintegrator VDD VSS SENSP SENSN INTP INTN ICMO ICMI NBIAS offset_integrator
-Xbias VDD VSS NBIAS bias
+Xintegrator VDD VSS SENSP SENSN INTP INTN ICMO ICMI NBIAS PD offset_integrator
+Xbias VDD VSS NBIAS PD bias
 
 * wire loads, 0.15 fF/um over the floorplan
 * The TIA sits at the detector edge and its extraction holds the input wiring, so INP and INN get no estimate here.
@@ -21,6 +21,6 @@ Ccann CANN VSS 30f
 Cnbias NBIAS VSS 45f
 .ends receiver_core
 
-.subckt receiver VDD VSS INP INN OUTP OUTN
-Xcore VDD VSS INP INN OUTP OUTN TIAP TIAN TIAP TIAN CM CM CANP CANN CANP CANN ICM ICM receiver_core
+.subckt receiver VDD VSS INP INN OUTP OUTN PD
+Xcore VDD VSS INP INN OUTP OUTN TIAP TIAN TIAP TIAN CM CM CANP CANN CANP CANN ICM ICM PD receiver_core
 .ends receiver

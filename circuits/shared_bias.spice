@@ -1,5 +1,5 @@
 * misty-lens shared constant-gm bias, four current branches of 100 uA (tt) for the array's channels
-.subckt shared_bias VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3
+.subckt shared_bias VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 PD0 PD1 PD2 PD3
 
 * beta multiplier core
 * The core, its cascode, level shift and start-up are those of the single receiver's bias, so the branches follow
@@ -35,10 +35,30 @@ XM12 IBIAS3 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=488 L=4 nf=61 ad=141.52 
 
 * start-up
 * weak pull-up, under 1 uA; at L = 20 the model fails its own parameter check (Pclm < 0)
-XM8 kick VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8 kick PDALL VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * outruns the pull-up 4x or more once the core runs
 XM9 kick ngate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * source on ngate, so its VGS goes negative once the core runs
 XM10 pgate kick ngate VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+
+* enable
+* The core runs while any channel is up: ENABLE is the NAND of PD0 to PD3. A downed channel steers its own
+* branch into a dummy diode, so the core and the other branches never see it.
+XM13 ENABLE PD0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14 ENABLE PD1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15 ENABLE PD2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM16 ENABLE PD3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM17 ENABLE PD0 STACK1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM18 STACK1 PD1 STACK2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM19 STACK2 PD2 STACK3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM20 STACK3 PD3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21 PDALL ENABLE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22 PDALL ENABLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* clamps, with every channel down
+XM23 pgate ENABLE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM24 ngate PDALL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM25 kick PDALL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends shared_bias

@@ -32,7 +32,7 @@ XR1 FBN INP VSS sky130_fd_pr__res_high_po W=0.69 L=14.5
 XR2 FBP INN VSS sky130_fd_pr__res_high_po W=0.69 L=14.5
 .ends tia_feedback
 
-.subckt tia_common_mode VDD VSS OUTP OUTN CMO NBIAS
+.subckt tia_common_mode VDD VSS OUTP OUTN CMO NBIAS PD
 
 * output sense
 * 1.7 kohm each, also the differential load that sets A
@@ -42,7 +42,7 @@ XR2 OUTN SENSE VSS sky130_fd_pr__res_high_po W=0.69 L=2.5
 * reference
 * 0.7 of VDD (1.2 V at 1.71 V), from three 45 kohm units over seven. The inputs sit at the same level, because the
 * input sources carry the cancellation pair's common-mode current and RF carries no DC.
-XR3 VDD TAP1 VSS sky130_fd_pr__res_high_po W=0.35 L=48
+XR3 STRING TAP1 VSS sky130_fd_pr__res_high_po W=0.35 L=48
 XR4 TAP1 TAP2 VSS sky130_fd_pr__res_high_po W=0.35 L=48
 XR5 TAP2 REF VSS sky130_fd_pr__res_high_po W=0.35 L=48
 XR6 REF TAP3 VSS sky130_fd_pr__res_high_po W=0.35 L=48
@@ -52,6 +52,9 @@ XR9 TAP5 TAP6 VSS sky130_fd_pr__res_high_po W=0.35 L=48
 XR10 TAP6 TAP7 VSS sky130_fd_pr__res_high_po W=0.35 L=48
 XR11 TAP7 TAP8 VSS sky130_fd_pr__res_high_po W=0.35 L=48
 XR12 TAP8 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=48
+* power-down switch
+* opens the string's 4 uA in power-down, about 2 mV across it when on
+XM6 STRING PD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * 200 fF, filters VDD ripple above 8 MHz
 XC1 REF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
@@ -101,9 +104,9 @@ XM7 PGATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=1 nf=1 ad=1.044 as=1.044
 XC1 PGATE VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 .ends tia_cancellation
 
-.subckt tia VDD VSS INP INN OUTP OUTN FBP FBN CMO CMI CANP CANN NBIAS
+.subckt tia VDD VSS INP INN OUTP OUTN FBP FBN CMO CMI CANP CANN NBIAS PD
 Xamplifier VDD VSS INP INN OUTP OUTN CMI NBIAS tia_amplifier
 Xfeedback VSS INP INN FBP FBN tia_feedback
-Xcommon_mode VDD VSS OUTP OUTN CMO NBIAS tia_common_mode
+Xcommon_mode VDD VSS OUTP OUTN CMO NBIAS PD tia_common_mode
 Xcancellation VDD VSS INP INN CANP CANN NBIAS SOURCEP SOURCEN CANTAIL tia_cancellation
 .ends tia
