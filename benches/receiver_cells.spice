@@ -1,0 +1,10 @@
+* receiver cells and the detector model
+
+.include ../circuits/receiver.spice
+.include ../circuits/tia.spice
+.include ../circuits/limiting_amp.spice
+.include ../circuits/la_stage.spice
+.include ../circuits/cml_driver.spice
+.include ../circuits/offset_integrator.spice
+.include ../circuits/bias.spice
+.include detector.spice
