@@ -20,6 +20,7 @@ set size {
     source       {w 8    l 1}
     source_res   {w 0.69 l 11}
     hold         {w 10   l 10}
+    switch       {w 4    l 0.15}
 }
 proc size {device key} { dict get $::size $device $key }
 
@@ -384,8 +385,8 @@ bar TAIL 0 $amp $tail_x
 bar CMI 34.0 [expr {$amp - 3.6}] $east
 bar NBIAS -34.0 56.6 $east
 
-# reference string for the common-mode level, ten units in series between dummies
-set ends {{VSS VSS} {VDD TAP1} {TAP2 TAP1} {TAP2 REF} {TAP3 REF} {TAP3 TAP4} {TAP5 TAP4} {TAP5 TAP6} {TAP7 TAP6}
+# reference string for the common-mode level, ten units in series between dummies, fed from the power-down switch
+set ends {{VSS VSS} {STRING TAP1} {TAP2 TAP1} {TAP2 REF} {TAP3 REF} {TAP3 TAP4} {TAP5 TAP4} {TAP5 TAP6} {TAP7 TAP6}
           {TAP7 TAP8} {VSS TAP8} {VSS VSS}}
 lassign [resistors tia_reference sky130_fd_pr__res_high_po_0p35 [size reference w] [size reference l] $ends 30.0 -46.0] west_head east_head
 set pitch [expr {[size reference w] + 0.48}]
@@ -396,10 +397,21 @@ foreach {name first} {TAP1 1 REF 3 TAP4 5 TAP6 7 TAP8 9} {
 foreach {name first} {TAP2 2 TAP3 4 TAP5 6 TAP7 8} {
     trunk $name [expr {$west_head - 1.2}] [stripe $first] [stripe [expr {$first + 1}]]
 }
-trunk VDD [expr {$west_head - 2.0}] -$vdd_y [stripe 1]
+trunk STRING [expr {$west_head - 2.0}] [stripe 1] -54.4
 trunk VSS [expr {$west_head - 2.8}] -$vss_y [stripe 0]
 trunk VSS [expr {$east_head + 2.0}] -$vss_y [stripe 0]
 set ref_y [expr {([stripe 3] + [stripe 4]) / 2.0}]
+
+# power-down switch below the string's west end, STRING to VDD in a well tied to VDD. Its two fingers take their gate
+# contacts on opposite sides, so the PD trunk joins both gate straps.
+set span {1.0 7.0}
+rect nwell 0.6 -60.8 7.6 -53.2
+tap VDD 1.2 7.0 -60.0 n
+strip tia_switch sky130_fd_pr__pfet_01v8 [size switch w] [size switch l] {PD PD} {VDD STRING VDD} 4.6 -56.0 $span \
+    {STRING VDD} {PD}
+trunk VDD 1.4 -$vdd_y -60.0
+trunk PD 6.2 -53.15 -58.85
+bar PD -56.0 0 6.2
 
 # common-mode error amplifier
 set cm_x 63.5
@@ -451,7 +463,7 @@ join_nets
 
 # ports on the cell edges, and the nets that the offset bench probes
 set edge 0.15
-foreach {name y} {INP 5.0 INN -5.0 CANP 12.6 CANN -12.6 VSS 0 VDD 39.3} { pin $name $edge $y metal4 }
+foreach {name y} {INP 5.0 INN -5.0 CANP 12.6 CANN -12.6 VSS 0 VDD 39.3 PD -56.0} { pin $name $edge $y metal4 }
 foreach {name y} {OUTN 29.5 OUTP -29.5 FBN 22.8 FBP -22.8 CMI 34.0 NBIAS -34.0 CMO -41.3} {
     pin $name [expr {$east - $edge}] $y metal4
 }
