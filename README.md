@@ -94,6 +94,8 @@ dummies, and the feedback, sense and degeneration resistors are pairs between du
 half is the upper half mirrored with each P/N pair swapped, so INP and INN enter from the detector edge (left) and
 OUTP and OUTN leave for the limiter (right) as mirror images. The cell is 104 um by 103 um, larger than the 60 um by
 40 um of the first floorplan, mostly for the ten-unit reference string and the two MIM capacitors beside the core.
+The string hangs from its power-down switch (pfet_01v8, two 4 um fingers in a well tied to VDD), drawn below its
+west end inside the old outline, and the switch's gate is the port PD, on metal 4 at the detector edge.
 signoff/tia.toml holds it to zero DRC errors in KLayout's and Magic's rules, an LVS match, and the locked TIA row on
 its extraction, and plants the fault resistor_length (one feedback resistor drawn 10 % long), which LVS must catch.
 The extraction names nets after the schematic, so the offset bench still reads the cancellation pair's SOURCEP,
