@@ -80,22 +80,27 @@ input-range: setup layout
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-# The configurations run side by side, each on its share of the cores; CHECK_JOBS_name sets a share.
-CHECK_JOBS_misty_lens ?= 5
-CHECK_JOBS_array ?= 3
-CHECK_JOBS_tia ?= 1
+# The small configurations run first, then the two large ones in turn, each on every core, so no more simulations
+# run at once than the machine has cores. Side by side on two cores, misty_lens alone would hold one core for over
+# 100 minutes. Each configuration's CPU time is that of signoff and every process it waited for.
+LARGE_CONFIGS := signoff/misty_lens.toml signoff/array.toml
+CHECK_ORDER := $(filter-out $(LARGE_CONFIGS),$(CONFIGS)) $(filter $(LARGE_CONFIGS),$(CONFIGS))
 
 check: test layout
 	@rm -rf build/check
 	@mkdir -p build/check
-	@$(foreach config,$(CONFIGS),$(call check_one,$(config)) &) wait
-	@failed=0; \
-	for config in $(CONFIGS); do \
+	@echo "== make check: $(JOBS) cores, in turn: $(CHECK_ORDER)"
+	@$(foreach config,$(CHECK_ORDER),$(call check_one,$(config));)
+	@failed=0; cpu=0; wall=0; \
+	for config in $(CHECK_ORDER); do \
 		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config ($$(cat build/check/$$name.seconds) s wall)"; \
+		echo "== signoff run $$config -j $(JOBS) ($$(cat build/check/$$name.seconds) s wall, $$(cat build/check/$$name.cpu) CPU minutes)"; \
 		cat build/check/$$name.log; \
 		test "$$(cat build/check/$$name.status)" = 0 || failed=1; \
+		cpu=$$(awk -v a=$$cpu -v b=$$(cat build/check/$$name.cpu) "BEGIN {print a + b}"); \
+		wall=$$(( wall + $$(cat build/check/$$name.seconds) )); \
 	done; \
+	echo "== sign-off: $$wall s wall, $$cpu CPU minutes on $(JOBS) cores"; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$failed
@@ -103,9 +108,10 @@ check: test layout
 check_name = $(basename $(notdir $(1)))
 define check_one
 ( start=$$(date +%s); \
-  signoff run $(1) -j $(or $(CHECK_JOBS_$(call check_name,$(1))),1) >build/check/$(call check_name,$(1)).log 2>&1; \
+  signoff run $(1) -j $(JOBS) >build/check/$(call check_name,$(1)).log 2>&1; \
   echo $$? >build/check/$(call check_name,$(1)).status; \
-  echo $$(( $$(date +%s) - start )) >build/check/$(call check_name,$(1)).seconds )
+  echo $$(( $$(date +%s) - start )) >build/check/$(call check_name,$(1)).seconds; \
+  times | tail -n 1 | $(VENV)/bin/python -m misty_lens.cpu_minutes >build/check/$(call check_name,$(1)).cpu )
 endef
 
 layout: build/layout/tia.gds

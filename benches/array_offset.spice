@@ -12,7 +12,7 @@ Vopt3 OPT3 0 DC 0
 .control
 * dark
 op
-show m : vgs vds vdsat id > devices_dark.txt
+show m : vgs vds vbs vdsat id > devices_dark.txt
 
 * 8 uA per detector on every channel
 alter vopt0 dc = 99.5u
@@ -20,7 +20,7 @@ alter vopt1 dc = 99.5u
 alter vopt2 dc = 99.5u
 alter vopt3 dc = 99.5u
 op
-show m : vgs vds vdsat id > devices_lit.txt
+show m : vgs vds vbs vdsat id > devices_lit.txt
 
 * steering, from each channel's degeneration voltages
 let drop_p = v(xarray.xch0.xtia.sourcep) - v(xarray.xch0.xtia.cantail)

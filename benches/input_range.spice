@@ -57,7 +57,7 @@ let integrator_outp_v = v(xreceiver.xcore.xintegrator.outp)
 let integrator_outn_v = v(xreceiver.xcore.xintegrator.outn)
 let tia_offset_mv = (v(xreceiver.tiap) - v(xreceiver.tian)) * 1e3
 print can_gate_difference_v integrator_outp_v integrator_outn_v tia_offset_mv
-show m : vgs vds vdsat id > devices_lit.txt
+show m : vgs vds vbs vdsat id > devices_lit.txt
 
 * small-signal transimpedance at the average light, and the 20 mV of ripple at 100 MHz referred to the input
 ac lin 1 20MEG 20MEG

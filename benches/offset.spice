@@ -35,7 +35,7 @@ set vout_dark = "$&vout_dark"
 let gate_cm = (v(canp) + v(cann)) / 2
 set gate_cm = "$&gate_cm"
 * every device's operating point, for the headroom post script
-show m : vgs vds vdsat id > devices_dark.txt
+show m : vgs vds vbs vdsat id > devices_dark.txt
 ac lin 1 20MEG 20MEG
 let residual_offset_ua = abs($vout_dark) / (mag(v(outp) - v(outn)) / 80.4m) * 1e6
 print residual_offset_ua
@@ -43,7 +43,7 @@ print residual_offset_ua
 * closed loop, 8 uA of light per detector
 alter vopt dc = 99.5u
 op
-show m : vgs vds vdsat id > devices_lit.txt
+show m : vgs vds vbs vdsat id > devices_lit.txt
 
 * steering, from the degeneration voltages, so no device is named
 let drop_p = v(xcore.xtia.sourcep) - v(xcore.xtia.cantail)

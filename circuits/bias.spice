@@ -32,7 +32,7 @@ XM7 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd
 XC1 NBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 
 * start-up
-* weak pull-up, under 1 uA; at L = 20 the model fails its own parameter check (Pclm < 0)
+* weak pull-up, 0.8 uA to 1.5 uA; at L = 20 the model fails its own parameter check (Pclm < 0)
 * Its gate is on PD, so in power-down it neither restarts the core nor fights the kick clamp.
 XM8 kick PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * outruns the pull-up 4x or more once the core runs

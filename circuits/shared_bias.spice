@@ -34,7 +34,7 @@ XM11 IBIAS2 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=488 L=4 nf=61 ad=141.52 
 XM12 IBIAS3 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=488 L=4 nf=61 ad=141.52 as=141.52 pd=1011.84 ps=1011.84
 
 * start-up
-* weak pull-up, under 1 uA; at L = 20 the model fails its own parameter check (Pclm < 0)
+* weak pull-up, 0.8 uA to 1.5 uA; at L = 20 the model fails its own parameter check (Pclm < 0)
 XM8 kick PDALL VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * outruns the pull-up 4x or more once the core runs
 XM9 kick ngate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -80,11 +80,12 @@ def noise():
     figure.savefig("doc/noise.png", dpi=90, metadata=STAMP)
 
 
-def powerup(corner="tt", bin_s=10e-9):
-    folder = RUNS / "powerup" / corner
-    record = records.read_columns(folder / "powerup.dat", ["time", "vout", "vcan"])
-    reached = records.logged_value((folder / "run.log").read_text(errors="replace"), "supply_1v71_us")
-    opened = records.logged_value((folder / "post.log").read_text(errors="replace"), "powerup_us") + reached
+def opening(bench, event, title, corner, bin_s=10e-9):
+    """Output envelope and loop state of a powerup or wake run, with the event and the opening marked."""
+    folder = RUNS / bench / corner
+    record = records.read_columns(folder / f"{bench}.dat", ["time", "vout", "vcan"])
+    happened = records.logged_value((folder / "run.log").read_text(errors="replace"), event)
+    opened = records.logged_value((folder / "post.log").read_text(errors="replace"), f"{bench}_us") + happened
 
     # min and max of the output in each bin, so the envelope survives the thinning
     time = record["time"]
@@ -97,16 +98,16 @@ def powerup(corner="tt", bin_s=10e-9):
 
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.fill_between(centres, lower, upper, color="tab:blue", alpha=0.5, linewidth=0, label="OUTP - OUTN")
-    axes.axvline(reached, color="tab:gray", linewidth=0.8, linestyle="--")
+    axes.axvline(happened, color="tab:gray", linewidth=0.8, linestyle="--")
     axes.axvline(opened, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("OUTP - OUTN (mV)")
     state = axes.twinx()
     state.plot(time[::200] * 1e6, record["vcan"][::200] * 1e3, color="tab:orange", linewidth=0.8)
     state.set_ylabel("CANP - CANN (mV)", color="tab:orange")
-    axes.set_title(f"Power-up at {corner}: VDD at 1.71 V (dashed), eye open (red)", fontsize=9)
+    axes.set_title(f"{title} at {corner}, eye open (red)", fontsize=9)
     figure.tight_layout()
-    figure.savefig("doc/powerup.png", dpi=90, metadata=STAMP)
+    figure.savefig(f"doc/{bench}.png", dpi=90, metadata=STAMP)
 
 
 def model_eye(corner="ss_hot", rate=1e9):
@@ -165,7 +166,8 @@ if __name__ == "__main__":
     eye_diagram("ss_hot")
     transimpedance()
     noise()
-    powerup()
+    opening("powerup", "supply_1v71_us", "Power-up: VDD at 1.71 V (dashed)", "tt")
+    opening("wake", "release_us", "Wake-up: PD falls (dashed)", "ss_cold")
     model_eye()
     array_crosstalk()
     array_eye_diagram()

@@ -1,4 +1,4 @@
-"""Power-up and acquisition times of the receiver under data, and the offset loop's settling."""
+"""Power-up, wake-up and acquisition times of the receiver under data, and the offset loop's settling."""
 
 import argparse
 import os
@@ -109,19 +109,28 @@ def settling(time, state, rate, begin):
 
 
 def powerup(folder, rate):
-    text, record = read_run(folder, "powerup.dat", ["vout"])
+    return opening_after(folder, rate, "powerup.dat", "supply_1v71_us", "powerup")
+
+
+def wake(folder, rate):
+    return opening_after(folder, rate, "wake.dat", "release_us", "wake")
+
+
+def opening_after(folder, rate, record_name, event, figure):
+    """Time from an event (VDD reaching 1.71 V, PD falling) until every later window is open."""
+    text, record = read_run(folder, record_name, ["vout"])
     light_on = logged_value(text, "light_on_us") * 1e-6
-    reached = logged_value(text, "supply_1v71_us") * 1e-6
+    happened = logged_value(text, event) * 1e-6
     time = record["time"]
     opened = opening_time(time, record["vout"], rate, light_on)
 
-    # The record stops a fixed time after the ramp, so an eye that opens late is seen open only briefly.
+    # The record stops a fixed time after the event, so an eye that opens late is seen open only briefly.
     held = int((time[-1] - opened) * rate)
     if held < POWERUP_OPEN_BITS:
         raise RecordError(f"the eye is judged open for only {held} bits before the record ends, fewer than {POWERUP_OPEN_BITS}")
 
-    # The eye can open before VDD reaches 1.71 V, which counts as no wait at all.
-    return {"powerup_us": max(opened - reached, 0.0) * 1e6, "powerup_open_bits": held}
+    # The eye can open before the event, which counts as no wait at all.
+    return {f"{figure}_us": max(opened - happened, 0.0) * 1e6, f"{figure}_open_bits": held}
 
 
 def acquire(folder, rate):
@@ -173,13 +182,14 @@ def slow_ramp(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Judge a powerup, acquire or slow_ramp run (their post script).")
-    parser.add_argument("bench", choices=["powerup", "acquire", "slow-ramp"])
+    parser = argparse.ArgumentParser(description="Judge a powerup, wake, acquire or slow_ramp run (their post script).")
+    parser.add_argument("bench", choices=["powerup", "wake", "acquire", "slow-ramp"])
     parser.add_argument("--rate", type=float, default=1e9, help="bit rate, b/s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     benches = {
         "powerup": lambda: powerup(arguments.folder, arguments.rate),
+        "wake": lambda: wake(arguments.folder, arguments.rate),
         "acquire": lambda: acquire(arguments.folder, arguments.rate),
         "slow-ramp": lambda: slow_ramp(arguments.folder),
     }

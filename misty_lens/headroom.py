@@ -1,10 +1,14 @@
 """Smallest VDS over VDSAT of the receiver's transistors, from ngspice's device tables.
 
-The offset bench writes `show m : vgs vds vdsat id` after each operating point. Device names are not used, because
-the extraction of a drawn cell renumbers its devices. BSIM4 reports the voltages of a PMOS as positive numbers, so
-one margin serves both types. An extraction may name either diffusion the source, so a device that conducts from
-its netlist drain to its source reads a negative vds, and its margin is |vds| - vdsat. A diode-connected device is
-saturated by construction and is passed over.
+The offset bench writes `show m : vgs vds vbs vdsat id` after each operating point. Device names are not used,
+because the extraction of a drawn cell renumbers its devices. BSIM4 reports the voltages of a PMOS as positive
+numbers, so one margin serves both types. An extraction may name either diffusion the source, so a device that
+conducts from its netlist drain to its source reads a negative vds, and its margin is |vds| - vdsat. A
+diode-connected device is saturated by construction and is passed over.
+
+A switch (the power-down switch atop a reference string, a channel's steering switch) conducts in triode on
+purpose. It is told apart by its voltages alone: its gate sits on the rail that turns it on and it has only a few
+millivolts across it. Its drop is reported apart from the margins.
 """
 
 import argparse
@@ -19,7 +23,11 @@ from misty_lens.records import RecordError
 # carry no current. Every other device carries 10 uA or more.
 LEAST_CURRENT_A = 2e-6
 DIODE_V = 5e-3
-PARAMETERS = ("vgs", "vds", "vdsat", "id")
+PARAMETERS = ("vgs", "vds", "vbs", "vdsat", "id")
+
+# A switch's gate lies within RAIL_V of the rail that turns it on, with at most SWITCH_DROP_V across it.
+RAIL_V = 0.05
+SWITCH_DROP_V = 0.05
 
 
 def read_devices(path):
@@ -65,17 +73,36 @@ def read_devices(path):
     return devices
 
 
-def tightest(devices):
-    """The conducting device with the smallest VDS - VDSAT, and that margin."""
-    conducting = [device for device in devices if abs(device["id"]) >= LEAST_CURRENT_A and not diode(device)]
-    if not conducting:
+def conducting(devices):
+    return [device for device in devices if abs(device["id"]) >= LEAST_CURRENT_A and not diode(device)]
+
+
+def tightest(devices, vdd):
+    """The conducting device with the smallest VDS - VDSAT, and that margin; switches are passed over."""
+    judged = [device for device in conducting(devices) if not switch(device, vdd)]
+    if not judged:
         raise RecordError("no device carries current")
-    worst = min(conducting, key=margin)
+    worst = min(judged, key=margin)
     return worst, margin(worst)
+
+
+def switches(devices, vdd):
+    """The conducting devices that are switched on."""
+    return [device for device in conducting(devices) if switch(device, vdd)]
 
 
 def margin(device):
     return abs(device["vds"]) - device["vdsat"]
+
+
+def switch(device, vdd):
+    """Gate on the far rail, source on its own rail or a string's end, a few millivolts across it.
+
+    vbs is the source's distance from the body's rail with the sign of a reverse bias for both types, so vgs - vbs is
+    the gate's distance from that rail.
+    """
+    gate_from_rail = device["vgs"] - device["vbs"]
+    return abs(gate_from_rail - vdd) <= RAIL_V and abs(device["vds"]) <= SWITCH_DROP_V
 
 
 def diode(device):
@@ -88,22 +115,34 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the smallest VDS - VDSAT of the offset bench's device tables.")
     parser.add_argument("tables", nargs="+", help="show tables, as STATE=FILE (for example dark=devices_dark.txt)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=None, help="supply, V (default: $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
-    margins = {}
+    margins, drops = {}, {}
     try:
+        vdd = arguments.vdd
+        if vdd is None:
+            if not os.environ.get("SIGNOFF_VDD"):
+                raise RecordError("no supply given (--vdd or SIGNOFF_VDD)")
+            vdd = float(os.environ["SIGNOFF_VDD"])
         for table in arguments.tables:
             state, _, name = table.partition("=")
             if not state or not name:
                 raise RecordError(f"{table!r} is not STATE=FILE")
-            device, margin = tightest(read_devices(Path(arguments.folder) / name))
+            devices = read_devices(Path(arguments.folder) / name)
+            device, margin = tightest(devices, vdd)
             margins[state] = margin
+            drops[state] = max((abs(each["vds"]) for each in switches(devices, vdd)), default=0.0)
             print(f"tightest {state}: {device['device']} ({device['model']}) vds {device['vds']:.4f} V, vdsat {device['vdsat']:.4f} V")
-    except RecordError as error:
+            print(f"switches {state}: {len(switches(devices, vdd))}")
+    except (RecordError, ValueError) as error:
         print(f"headroom void: {error}", file=sys.stderr)
         return 1
     for state, margin in margins.items():
         print(f"headroom_{state}_v = {margin:.6g}")
     print(f"headroom_v = {min(margins.values()):.6g}")
+    for state, drop in drops.items():
+        print(f"switch_drop_{state}_mv = {drop * 1e3:.6g}")
+    print(f"switch_drop_mv = {max(drops.values()) * 1e3:.6g}")
     return 0
 
 

@@ -141,6 +141,34 @@ def test_powerup_open_too_briefly_fails(tmp_path, capsys):
     assert "open for only" in capsys.readouterr().err
 
 
+def wake_folder(folder, open_bit, count, release_us):
+    time, volts = opening_record(0.0, open_bit, count, count * UNIT)
+    log = f"light_on_us = 0\nrelease_us = {release_us}\n"
+    write_run(folder, "wake.dat", {"time": time, "vout": volts, "vcan": np.zeros_like(time)}, log)
+
+
+def test_wake_counts_from_pd_falling(tmp_path, capsys):
+    # the eye opens at bit 1,500, 1.4 us after PD fell at 0.1 us
+    wake_folder(tmp_path, 1500, 5600, 0.1)
+    assert acquisition.main(["wake", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["wake_us"] == pytest.approx(1.4, abs=0.002)
+    assert figures["wake_open_bits"] == pytest.approx(4100, abs=3)
+
+
+def test_wake_without_its_event_fails(tmp_path, capsys):
+    time, volts = opening_record(0.0, 1500, 5600, 5600 * UNIT)
+    write_run(tmp_path, "wake.dat", {"time": time, "vout": volts, "vcan": np.zeros_like(time)}, "light_on_us = 0\n")
+    assert acquisition.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "release_us" in capsys.readouterr().err
+
+
+def test_wake_open_too_briefly_fails(tmp_path, capsys):
+    wake_folder(tmp_path, 1500, 5200, 0.1)
+    assert acquisition.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "open for only" in capsys.readouterr().err
+
+
 def test_garbled_and_truncated_records_fail(tmp_path):
     (tmp_path / "run.log").write_text("can_scale_v_per_ua = 0.0225\nlight_on_us = 0.01\n")
     (tmp_path / "acquire.dat").write_text((CASES / "garbled_eye.dat").read_text())

@@ -6,36 +6,72 @@ from misty_lens import headroom
 from misty_lens.records import RecordError
 
 CASES = Path(__file__).parent / "cases"
+VDD = 1.71
 
 
 def test_smallest_margin_of_conducting_devices():
     devices = headroom.read_devices(CASES / "show_table.txt")
-    assert len(devices) == 10
-    device, margin = headroom.tightest(devices)
+    assert len(devices) == 12
+    device, margin = headroom.tightest(devices, VDD)
     # the start-up devices carry under 2 uA and the diode-connected load is saturated by construction, so both are
     # passed over, where they would read -0.164 V and 0.055 V. x21 conducts from its netlist drain to its source
-    # (0.392 - 0.192 = 0.200 V), and x30 is a diode whose gate sits on its netlist source.
+    # (0.392 - 0.192 = 0.200 V), and x30 is a diode whose gate sits on its netlist source. The two switches would
+    # read -0.718 V and -0.293 V.
     assert margin == pytest.approx(0.145, abs=1e-6)
     assert device["model"] == "xcore.xtia.xamplifier"
+
+
+def test_switches_found_by_their_voltages():
+    devices = headroom.read_devices(CASES / "show_table.txt")
+    found = headroom.switches(devices, VDD)
+    assert [device["model"] for device in found] == ["xcore.xtia.xcommon_mo", "xch1.xbias.xm2:nshort"]
+    # the cascode's gate is on VDD too, but it has 0.335 V across it
+    assert not headroom.switch(devices[4], VDD)
+    # at another supply neither switch's gate sits on the far rail, so both are judged as amplifying devices
+    assert headroom.switches(devices, 1.89) == []
+    _, margin = headroom.tightest(devices, 1.89)
+    assert margin == pytest.approx(0.00134400 - 0.719600, abs=1e-6)
+
+
+def test_starved_device_at_the_rail_is_no_switch(tmp_path):
+    # gate on the far rail but 80 mV across it: a starved current source, judged as one
+    starved = (CASES / "show_table.txt").read_text().replace("0.00812000", "0.0800000")
+    (tmp_path / "starved.txt").write_text(starved)
+    devices = headroom.read_devices(tmp_path / "starved.txt")
+    device, margin = headroom.tightest(devices, VDD)
+    assert device["model"] == "xch1.xbias.xm2:nshort"
+    assert margin == pytest.approx(0.08 - 0.301, abs=1e-6)
 
 
 def test_worst_found_in_either_order(tmp_path):
     text = (CASES / "show_table.txt").read_text()
     blocks = text.split("\n\n")
     (tmp_path / "reversed.txt").write_text("\n\n".join(reversed(blocks)))
-    _, margin = headroom.tightest(headroom.read_devices(tmp_path / "reversed.txt"))
+    _, margin = headroom.tightest(headroom.read_devices(tmp_path / "reversed.txt"), VDD)
     assert margin == pytest.approx(0.145, abs=1e-6)
 
 
 def test_whole_folder(tmp_path, capsys):
     (tmp_path / "dark.txt").write_text((CASES / "show_table.txt").read_text())
-    lit = (CASES / "show_table.txt").read_text().replace("0.335000", "0.300000")
+    lit = (CASES / "show_table.txt").read_text().replace("0.335000", "0.300000").replace("0.00812000", "0.00412000")
     (tmp_path / "lit.txt").write_text(lit)
-    assert headroom.main(["dark=dark.txt", "lit=lit.txt", "--folder", str(tmp_path)]) == 0
+    assert headroom.main(["dark=dark.txt", "lit=lit.txt", "--folder", str(tmp_path), "--vdd", str(VDD)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["headroom_dark_v"]) == pytest.approx(0.145, abs=1e-6)
     assert float(printed["headroom_lit_v"]) == pytest.approx(0.110, abs=1e-6)
     assert float(printed["headroom_v"]) == pytest.approx(0.110, abs=1e-6)
+    assert float(printed["switch_drop_dark_mv"]) == pytest.approx(8.12, abs=1e-6)
+    assert float(printed["switch_drop_lit_mv"]) == pytest.approx(4.12, abs=1e-6)
+    assert float(printed["switch_drop_mv"]) == pytest.approx(8.12, abs=1e-6)
+
+
+def test_supply_from_the_environment(tmp_path, capsys, monkeypatch):
+    (tmp_path / "dark.txt").write_text((CASES / "show_table.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert headroom.main(["dark=dark.txt", "--folder", str(tmp_path)]) == 0
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert headroom.main(["dark=dark.txt", "--folder", str(tmp_path)]) == 1
+    assert "no supply" in capsys.readouterr().err
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
@@ -49,7 +85,11 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     (tmp_path / "cut.txt").write_text(cut)
     with pytest.raises(RecordError, match="has no id"):
         headroom.read_devices(tmp_path / "cut.txt")
+    no_vbs = "\n".join(line for line in (CASES / "show_table.txt").read_text().splitlines() if "vbs" not in line)
+    (tmp_path / "no_vbs.txt").write_text(no_vbs)
+    with pytest.raises(RecordError, match="has no vbs"):
+        headroom.read_devices(tmp_path / "no_vbs.txt")
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(RecordError, match="no device"):
         headroom.read_devices(tmp_path / "empty.txt")
-    assert headroom.main(["dark=none.txt", "--folder", str(tmp_path)]) == 1
+    assert headroom.main(["dark=none.txt", "--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
