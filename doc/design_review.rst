@@ -4,8 +4,9 @@ Design review findings
 The plan was reviewed by reading it against the specification before any circuit was drawn, and a second reading
 added three more cases (13 to 15). A later review of the first cut as built, and of the plan for the drawn TIA and
 the model, added cases 16 to 20, some of them confirmed on the schematic. A review of the plan for the four-channel
-array added cases 21 to 25, of which case 21 (the detector model) concerns every bench of the single channel too. Other figures in a failing case are hand
-estimates from those readings. The last column says whether the test or run that covers the case exists in the
+array added cases 21 to 25, of which case 21 (the detector model) concerns every bench of the single channel too.
+Reviews of the plan for the power-down and loss-of-signal modes and the drawn channel, and of the array as built,
+added cases 26 to 39. Other figures in a failing case are hand estimates from those readings. The last column says whether the test or run that covers the case exists in the
 project today.
 
 .. list-table::
@@ -243,4 +244,98 @@ project today.
        61/64 of the receiver's bias output (95 uA at tt), which gives 0.113 V.
      - ``array_offset`` on every channel at ss_hot and ss_cold, dark and lit, 20 mismatch samples:
        ``array_headroom``, ``array_steered_fraction`` and ``array_rail_drop`` (at most 10 mV).
+     - yes
+   * - 26
+     - A squelch tied to the loss-of-signal flag would be on in every dark bench (ac, the dark half of supply, the
+       residual offset and the model's closed-loop characterisation), where a steered driver has no gain or reads its
+       squelch level as 0.43 uA to 0.69 uA of offset.
+     - high
+     - Squelch is a mode of its own behind an input SQUELCH, held low in every bench of a specification row and in
+       the model bench. Its row asks for at most -125 mV, the eye's slice.
+     - Every specification bench with SQUELCH low; los_step with it high.
+     - no, squelch is not built yet
+   * - 27
+     - Power-down clamps on the bias core fight its start-up: with ngate low the pull-up lifts the kick node and XM10
+       carries about 120 uA from the pgate clamp into the ngate clamp, or restarts the core. The reference strings
+       draw about 10 uA. In the array a NOR of the PD pins cannot tell one channel down from four.
+     - high
+     - PD turns the start-up's pull-up off (its gate on PD), clamps pgate, ngate, kick and NBIAS, and opens a series
+       PMOS at the top of the TIA's and the integrator's reference strings. The array's core is enabled by a
+       four-input NAND of PD0 to PD3, and a downed channel steers its branch into a dummy diode.
+     - ``power_down_current`` (at most 2 uA at tt), ``power_down_leakage`` (at most 0.2 uA at every corner),
+       ``power_down_outputs`` and ``wake_time`` at every corner, with the fault ``startup_pullup_on``; the array's
+       ``array_pd_live_current_change`` with one, three and four channels down.
+     - yes
+   * - 28
+     - A loss-of-signal threshold referred to the constant-gm bias spreads 0.7 to 1.65 of typical, and with the
+       chain's offset no threshold meets the rows at 3 sigma.
+     - medium
+     - The reference is a fraction of VDD across a res_high_po, and the flag reads the data's amplitude (case 34).
+     - los_levels on 20 samples at every corner.
+     - no, the flag is not built yet
+   * - 29
+     - Stepped operating points cannot show a hysteresis, because each ngspice op starts afresh (a toy trigger
+       returned its unstable midpoint from either side).
+     - medium
+     - los_levels takes the comparator's trip levels from .dc sweeps up and down, which keep its state.
+     - los_levels run time in CI.
+     - no, the flag is not built yet
+   * - 30
+     - Arms that track the degeneration cannot move the offset loop's crossover, which goes as 1/(R_poly C_MIM)
+       under constant-gm bias; the recorded attempt with 1.8 Mohm arms met the grid but the acquire record was too
+       short for its time constant.
+     - medium
+     - The third attempt is the 1.8 Mohm arms with a 15 us acquire record, then eye-long and the model's loop pole
+       again.
+     - corner-grid with every cell extracted; acquire and eye-long at every corner.
+     - no, grid_loop_crossover stands in signoff/pending
+   * - 31
+     - Once a cell other than the TIA is drawn, every bench simulates its unpatched extraction, so a fault patched
+       into its schematic alone moves no figure; per-cell Makefile rules that start by deleting build/layout would
+       delete each other's GDS.
+     - high
+     - A slip in a drawn cell is patched into its schematic and its layout script together, with build = "make
+       layout", and must still pass LVS; a wiring slip between cells moves to a parent that stays a schematic. One
+       Makefile rule builds every GDS.
+     - Every fault caught with its cell drawn.
+     - no, only the TIA is drawn; its fault resistor_length patches its layout script
+   * - 32
+     - make check started 5 + 3 + 1 simulations at once whatever the machine, so on two cores an acquire run passed
+       its 20-minute time-out, and the modes and drawn cells add CPU time to a sign-off of about 145 CPU minutes.
+     - high
+     - make check runs the configurations in turn, small ones first, each on every core that nproc gives, and prints
+       each one's wall time and CPU minutes (signoff and every process it waited for) with their sum, which must
+       stay under 180. Each bench added comes with a saving that keeps every row.
+     - make check's own output; ``taskset -c 0,1 make -n check`` shows the jobs a two-core machine gets.
+     - yes
+   * - 33
+     - The series PMOS of a reference string and a channel's steering switch conduct in triode with a few
+       millivolts across them, which the headroom judge read as starved devices (about -0.7 V of margin), and a
+       string switch of more than about 3.8 kohm in the integrator would take the cancellation tail's last 8 mV at
+       ss_hot.
+     - medium
+     - The judge recognises a switch by its voltages alone (gate within 50 mV of the far rail, counted from the
+       body's rail, and at most 50 mV across it) and reports its drop apart. The integrator's string switch is
+       W = 8 um, L = 0.15 um, under 1 kohm at ss_hot.
+     - tests/test_headroom.py (switches found, a starved device at the rail still judged, a supply at which the
+       switches' gates are off the rail); ``stacked_headroom``, ``array_headroom`` and the reported ``switch_drop``.
+     - yes
+   * - 34
+     - A flag on the average light would read it from the loop's steering, which carries the whole chain's offset
+       (0.49 uA to 0.67 uA sigma dark, measured on 20 schematic samples), so no threshold between 0.25 uA and 4 uA
+       survives 3 sigma.
+     - medium
+     - The flag reads the data's amplitude on la2's outputs, after the loop has removed the DC; the offset bench
+       reports the dark steering on every sample.
+     - The offset bench's steering figure; los_levels.
+     - no, the flag is not built yet
+   * - 35
+     - An array eye run with one aggressor's PD toggling would be voided by its own judge, which raises on any
+       channel's drift, and cutting a branch would take about 1 pC from the core's gate, a 15 % to 25 % step on the
+       live branches.
+     - medium
+     - A downed channel steers its branch into a dummy diode to its own VSS, so the branch stays saturated. The deck
+       names the toggled channel, and the judge leaves it out of the width, checks that its output goes quiet, and
+       judges the live channels' drift before the toggle.
+     - ``array_eye_width_pd_toggle`` at ss_hot.
      - yes

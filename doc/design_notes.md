@@ -200,6 +200,26 @@ ngspice on the kit's corners unless an entry says otherwise.
   `xch$channel.xtia` were read as variables called `variable.dat` and `channel.xtia`. The crosstalk deck writes
   `crosstalk_lit{$lit}.dat`, and the offset deck names each channel in full.
 
+## Power-down
+
+- **A pull-up left on draws only a microampere.** With the start-up's pull-up gate on VSS instead of PD (the fault
+  startup_pullup_on), the kick clamp holds the kick node low, so XM10 never conducts between the pgate and ngate
+  clamps and the receiver draws only the pull-up's own saturation current: 1.11 uA at tt, 0.79 uA to 1.54 uA over
+  the corners (schematic), under the 2 uA row at every corner. The clean design draws leakage alone, 2.8 nA at tt and
+  26 nA at ss_hot. A second row, power_down_leakage, holds the power-down current to 0.2 uA at every corner, which
+  any standing path (a reference string, the pull-up, a gate left mid-rail) exceeds, and it catches the fault.
+- **Wake record too short at ss_cold.** The first wake deck ended 9 us after PD fell, as the powerup deck ends 9 us
+  after the ramp. At ss_cold the eye opened 5.2 us after PD fell and was open for only 3,899 bits before the end,
+  under the 4,000 that the judge wants, so the run was void. Wake-up takes longer than power-up there because the
+  light is on throughout: in power-down the photocurrent has no path but the junctions, and the loop starts from an
+  empty integrator with 8 uA to acquire after the core restarts. The record now ends 10 us after PD falls (5.1 us
+  at ss_cold on the schematic).
+- **Switches read as starved devices.** The reference strings' power-down switches carry 3 uA to 5 uA with 1 mV to
+  2 mV across them, and the headroom judge, which takes every conducting device that is not a diode, read them at
+  -0.72 V of margin. The offset bench now writes vbs as well, and the judge passes over a device whose gate lies
+  within 50 mV of the far rail, counted from its body's rail, with at most 50 mV across it, and prints the largest
+  such drop as switch_drop_mv (about 2 mV at ss_hot with W = 8 um).
+
 ## Stability bench
 
 - **TIA differential margin read 0.** With the offset loop closed, the TIA's return ratio at its break is nulled
