@@ -55,7 +55,8 @@ def write_folder(folder, rises=(0.2, 0.2, 0.2, 0.2), reference_rise=0.2, delay_u
 
     logged = delay_ui if logged_delay_ui is None else logged_delay_ui
     scales = "".join(f"can_scale_v_per_ua_ch{channel} = {SCALE}\n" for channel in range(4))
-    log = f"aggressor_delay_ui = {logged}\n{scales}can_scale_v_per_ua_reference = {SCALE}\n{log_extra}"
+    flags = "toggle_channel = -1\nreference_receiver = 1\n"
+    log = f"aggressor_delay_ui = {logged}\n{flags}{scales}can_scale_v_per_ua_reference = {SCALE}\n{log_extra}"
     (folder / "run.log").write_text(log)
 
 

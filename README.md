@@ -264,11 +264,13 @@ doc/design_review.rst keeps the findings of the design reviews with the run that
 | benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | 4 corners, by hand |
 | model/characterise.py (command bench model) | bw_error_pct, eye_width_prbs15_ui, baseline_wander_mv, and the comparison figures | 4 corners |
 | model/characterise.py (command bench model_compare) | the model on the eye-long bits (long_eye_width_ui, skew, wander) and after a light step (acquire_us, loop_tau_us) | 4 corners |
-| benches/array_eye.spice (array.toml) | eye width of every channel with the other three running, the lowest, and the penalty against a single receiver in the same run | 4 corners, and at ss_hot with the aggressors 0.25, 0.5 and 0.75 UI late |
+| benches/array_eye.spice (array.toml) | eye width of every channel with the other three running, the lowest, and the penalty against a single receiver in the same run | 4 corners |
+| benches/array_eye_aggressors.spice (array.toml) | the same eye without the single receiver; with channel 2 powered down, the three live channels' eye, channel 2's output level and the live loops' shift | ss_hot, with the aggressors 0.25, 0.5 and 0.75 UI late, and with channel 2's PD raised once |
 | benches/array_crosstalk.spice (array.toml) | crosstalk_db (worst pair and frequency, 1 MHz to 3 GHz), adjacent and far pairs, rail impedance and its peaking | 4 corners |
 | benches/array_offset.spice (array.toml) | headroom_v, steered_fraction of every channel, rail_drop_mv, dark and lit | 20 samples at ss_hot and ss_cold |
 | benches/array_startup.spice (array.toml) | startup_us of every branch, branch_spread_pct against the mean of the four | 1 us and 1 ms ramps at 4 corners, the spread on 20 samples |
 | benches/array_supply.spice (array.toml) | supply_ma of the whole array with 8 uA on every channel | tt |
+| benches/array_power_down.spice (array.toml) | every live channel's supply current, dark, with all up, each channel down, each channel up alone and all down; live_current_change_pct, pd_supply_ua | 4 corners |
 
 The eye benches drive PRBS7 (benches/stimulus, written by misty_lens/prbs.py) through the detector models with
 100 ps edges, 6 uA to 10 uA per detector, starting at the 8 uA average, with 20 mV at 100 MHz on VDD. The detector
@@ -299,7 +301,12 @@ victim's bits in phase (benches/stimulus/array_prbs7_1g.spice). misty_lens/array
 its own bits with the eye bench's rules. A single receiver on the victim's light, fed from its own ideal source with
 the same ripple, runs in the same deck, so the penalty compares the two at the same corner. Five receivers at the
 eye bench's 20 ps step bound took 9 to 11 minutes of one core a run, so this deck holds the truncation error seven
-times tighter with a 200 ps bound (7 minutes, widths within 0.005 UI). misty_lens/crosstalk.py divides each
+times tighter with a 200 ps bound (7 minutes, widths within 0.005 UI). The late-aggressor and power-down runs use
+benches/array_eye_aggressors.spice, which shares benches/array_eye_bench.spice with the plain deck but has no single
+receiver, because only the plain runs report the penalty. In the power-down run channel 2's PD rises at the start
+of the judged window, which then lies a pattern period later (432 ns of record), and the judge leaves channel 2 out
+of the width, requires its output to stay within 10 mV of zero over the last half of the window, and judges the
+live channels' drift on the pattern period before the toggle. misty_lens/crosstalk.py divides each
 victim's output with one aggressor lit by the victim's own transimpedance at 20 MHz, and reads the rail impedance
 from a 1 A test current across each tile's rails.
 

@@ -199,6 +199,21 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Loop over file names in ngspice.** In the crosstalk and offset decks `name$variable.dat` and
   `xch$channel.xtia` were read as variables called `variable.dat` and `channel.xtia`. The crosstalk deck writes
   `crosstalk_lit{$lit}.dat`, and the offset deck names each channel in full.
+- **Reference receiver left out with `.if`.** The first saving put the single receiver of the array eye deck inside a
+  netlist `.if` on a parameter, so that only the plain runs would carry it. Every run at ss_hot then died while
+  reading the netlist, on about 45 undefined kit parameters (rrdl, cp1f and others). With an `.if` in the deck
+  ngspice keeps every kit model instead of dropping the unused ones, and the kit's high resistor and capacitor
+  corner files leave those parameters undefined. The deck is now two decks that include one common bench
+  (benches/array_eye_bench.spice): array_eye with the reference receiver for the plain runs, and
+  array_eye_aggressors without it for the late-aggressor and power-down runs. Run side by side at ss_hot on the
+  schematic, a plain run took 129 s of one core with the reference and 92 s without it.
+- **PD toggle that did nothing.** `alter @vpd$channel[pwl] = [...]` in the control section ran without a message and
+  left the PD source at 0 V, because ngspice reads `$channel[pwl]` as an index into the variable. The form
+  `alter vpd$channel pwl = [...]` works, also on a source that has only a DC value in the netlist.
+- **Loop not settled before an early toggle.** With PD rising at bit 173, the start of the plain runs' window, the
+  drift over the pattern period before it (bits 43 to 169) read 0.0187 uA on channel 1 in the plain ss_hot record,
+  against 0.02 uA, and up to 0.035 uA over the period from bit 3. The toggle run is therefore a pattern period longer
+  (432 ns, toggle at bit 300), and its drift before the toggle reads 0.011 uA.
 
 ## Stability bench
 
