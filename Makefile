@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSED := ss_fast_supply,ff_slow_supply,sf_hot,sf_cold,fs_hot,fs_cold,ss_low_passives,ff_high_passives
 
-.PHONY: all setup eye-typ eye-long crossed-corners input-range corner-grid test check layout layout-plot stimulus plots datasheet model-typ clean
+.PHONY: all setup eye-typ eye-long crossed-corners input-range corner-grid test check layout extraction layout-plot stimulus plots datasheet model-typ clean
 
 all: eye-typ
 
@@ -27,11 +27,11 @@ setup: $(VENV)/.done
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
 # one eye run at tt on the extracted TIA; the mismatch samples of eye_width_mismatch stay out
-eye-typ: setup layout
+eye-typ: setup layout extraction
 	signoff sim signoff/misty_lens.toml eye --corner tt --samples 0 --out build/eye_typ
 
 # the model bench alone at tt: the blocks' parameters, then the model's AC, PRBS15 and acquisition runs
-model-typ: setup layout
+model-typ: setup layout extraction
 	signoff sim signoff/misty_lens.toml model --corner tt
 
 # PRBS15 across the period's wrap at every locked corner, 6 to 10 minutes of one core each; recorded in doc/eye_long.md
@@ -86,7 +86,7 @@ test: setup
 LARGE_CONFIGS := signoff/misty_lens.toml signoff/array.toml
 CHECK_ORDER := $(filter-out $(LARGE_CONFIGS),$(CONFIGS)) $(filter $(LARGE_CONFIGS),$(CONFIGS))
 
-check: test layout
+check: test layout extraction
 	@rm -rf build/check
 	@mkdir -p build/check
 	@echo "== make check: $(JOBS) cores, in turn: $(CHECK_ORDER)"
@@ -122,6 +122,14 @@ build/layout/tia.gds: layout/tia.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: $@ was not written"; exit 1; }
+
+# The receiver's and the array's benches simulate Magic's extraction with its parallel fingers merged, which runs
+# about three times as fast as the finger-by-finger netlist. signoff/tia.toml keeps Magic's own.
+extraction: build/extracted/tia_merged.spice
+
+build/extracted/tia_merged.spice: build/layout/tia.gds misty_lens/extraction.py $(VENV)/.done
+	signoff extract signoff/tia.toml tia
+	$(VENV)/bin/python -m misty_lens.extraction build/extracted/tia.spice $@
 
 layout-plot: doc/tia_layout.png
 

@@ -39,6 +39,23 @@ constant-gm beta multiplier biases every tail, so gm tracks the poly load resist
 | INN | input | from the lower detector (detector between INN and VSS), DC level near 0.7 of VDD |
 | OUTP | output | CML, 200 ohm loads to VDD, drives 100 fF |
 | OUTN | output | CML, complement of OUTP |
+| PD | input | 1.8 V CMOS, high for power-down |
+
+## Power-down
+
+PD high turns the receiver off. The bias core's gates are clamped to the rails that stop it, its start-up's
+pull-up is switched off (its gate is on PD), NBIAS is clamped to VSS, and a series PMOS opens the top of the TIA's
+and the integrator's reference strings. Every tail then carries no current, and the driver's 200 ohm loads pull
+OUTP and OUTN to VDD, so the outputs sit together and show no data. What remains is leakage.
+
+When PD falls, the start-up restarts the core and the offset loop acquires the average light from an empty
+integrator, because its differential state decays through its common-mode sense resistors while the receiver is
+down. The eye is open within the wake-up time of the performance table, with the light and data on throughout.
+
+| Mode | PD | Supply current | Outputs |
+|---|---|---|---|
+| Active | low | as in the performance table | CML data |
+| Power-down | high | leakage (power_down_current, power_down_leakage) | both at VDD |
 
 ## Operating conditions
 
@@ -90,6 +107,7 @@ Drawn by doc/plots.py (`make plots`) from the same sign-off run.
 | ![Transimpedance](transimpedance.png) | ![Input noise](noise.png) |
 | ![Eye at tt](eye_tt.png) | ![Eye at ss_hot](eye_ss_hot.png) |
 | ![Model PRBS15 eye](eye_model_prbs15.png) | ![Power-up](powerup.png) |
+| ![Wake-up from power-down](wake.png) | |
 
 ![TIA layout](tia_layout.png)
 
@@ -120,6 +138,12 @@ carries 25 pF of MIM decoupling behind 34 ohm of poly.
 | INkP, INkN | input | channel k's detectors, as INP and INN of the single receiver |
 | OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
 | DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
+| PDk | input | 1.8 V CMOS, high to power channel k down |
+
+A downed channel steers its branch current from the shared core into a dummy diode to its own VSS and clamps its
+NBIAS, so the branch stays saturated and the core's shared gate never sees the change. The other channels keep
+their current, and the downed channel still draws its branch (95 uA at tt). The core itself, with its start-up,
+turns off only when all four PD pins are high (a four-input NAND inside shared_bias).
 
 The array is judged behind its package: 1 nH and 0.2 ohm in each of VDD and VSS from the source, with the 20 mV,
 100 MHz ripple applied at the source. In the eye rows channel 1 (two neighbours) sends the eye bench's PRBS7 and
@@ -214,7 +238,7 @@ These figures come from `make input-range`, with the TIA extracted and the other
   microseconds after power-up or a change of light before the eye opens.
 - The loop is AC coupling with its corner below 1 MHz, so the data must be DC balanced. PRBS7 and PRBS15, with runs
   of up to 15 equal bits, are tested. Longer runs and unbalanced codes are not.
-- There is no loss-of-signal detection, no output squelch and no power-down.
+- There is no loss-of-signal detection and no output squelch.
 - The macro does not bias or protect its detectors, and its inputs expect the two-detector arrangement above. One
   detector alone leaves the TIA's inputs unbalanced.
 - Only the TIA is drawn. The bias, limiter, driver and integrator, and the array's bias core, tiles and wiring,
