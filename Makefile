@@ -97,6 +97,7 @@ check: test layout extraction
 		echo "== signoff run $$config -j $(JOBS) ($$(cat build/check/$$name.seconds) s wall, $$(cat build/check/$$name.cpu) CPU minutes)"; \
 		cat build/check/$$name.log; \
 		test "$$(cat build/check/$$name.status)" = 0 || failed=1; \
+		test -s build/check/$$name.cpu || { echo "no CPU time was read for $$config"; failed=1; continue; }; \
 		cpu=$$(awk -v a=$$cpu -v b=$$(cat build/check/$$name.cpu) "BEGIN {print a + b}"); \
 		wall=$$(( wall + $$(cat build/check/$$name.seconds) )); \
 	done; \
@@ -111,7 +112,8 @@ define check_one
   signoff run $(1) -j $(JOBS) >build/check/$(call check_name,$(1)).log 2>&1; \
   echo $$? >build/check/$(call check_name,$(1)).status; \
   echo $$(( $$(date +%s) - start )) >build/check/$(call check_name,$(1)).seconds; \
-  times | tail -n 1 | $(VENV)/bin/python -m misty_lens.cpu_minutes >build/check/$(call check_name,$(1)).cpu )
+  times >build/check/$(call check_name,$(1)).times; \
+  tail -n 1 build/check/$(call check_name,$(1)).times | $(VENV)/bin/python -m misty_lens.cpu_minutes >build/check/$(call check_name,$(1)).cpu )
 endef
 
 layout: build/layout/tia.gds
