@@ -13,9 +13,9 @@ XC1 NBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 * A downed channel sends its branch into a copy of XM1, so the branch PMOS keeps its drain voltage and stays
 * saturated. Cutting the branch instead would pull about 1 pC from the shared core's gate and step the live
 * channels' current.
-* about 8 mV across it at 95 uA
-XM2 IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XM3 IBIAS PD DUMMY VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* lvt and wide, because the source sits a diode voltage above the body: 62 mV across a W = 16 um nfet_01v8 at ss_hot
+XM2 IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XM3 IBIAS PD DUMMY VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XM4 DUMMY DUMMY VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * NBIAS clamp
 XM5 NBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

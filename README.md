@@ -7,8 +7,9 @@ shunt-feedback TIA sees a true differential signal and needs no dummy input. A t
 CML driver bring the data to full swing into 100 fF per side. An offset-cancellation loop integrates the limiter
 output and steers a degenerated current pair at the TIA inputs, which removes the average photocurrent and the offset
 of the chain. A constant-gm beta multiplier biases every tail, so gm tracks the poly load resistors over corners.
-A four-channel array of the same channel at a fiber ribbon's 250 um pitch shares one bias core and is signed off in
-a configuration of its own, with its package, rails and crosstalk.
+A pin PD powers the receiver down to its leakage. A four-channel array of the same channel at a fiber ribbon's
+250 um pitch shares one bias core, powers each channel down on its own pin, and is signed off in a configuration of
+its own, with its package, rails and crosstalk.
 
 ```
         VDD
@@ -101,7 +102,46 @@ its extraction, and plants the fault resistor_length (one feedback resistor draw
 The extraction names nets after the schematic, so the offset bench still reads the cancellation pair's SOURCEP,
 SOURCEN and CANTAIL, which are labelled in the layout.
 
+Magic writes each finger of a transistor as an instance of its own, 153 transistors for the TIA's 20, and ngspice
+spends its time in the transistor models, so every bench ran about three times as slowly on the extraction as on
+the schematic. `make extraction` therefore takes Magic's extraction (`signoff extract`) and merges the fingers that
+share their four nets, model and length into one instance with their widths, finger counts and junction geometry
+added, and drops the dummies whose four terminals sit on one net, as LVS does (misty_lens/extraction.py). Every
+wiring capacitance stays as Magic wrote it. misty_lens.toml and array.toml simulate that netlist (`extracted` in
+their TIA cell), while tia.toml judges Magic's own. On the eye bench at tt the merged netlist gave 0.880 UI, 602.5 mV
+and the same supply current in 20 s of one core, against 0.885 UI, 602.5 mV in 60 s for Magic's.
+
 ![TIA layout](doc/tia_layout.png)
+
+## Power-down
+
+PD is a 1.8 V CMOS input, high for power-down. It holds the bias core's PMOS gate at VDD and its NMOS gate, the
+start-up's kick node and NBIAS at VSS, and it switches the start-up's pull-up off, because a pull-up left on would
+drive the kick node against its clamp. A series PMOS at the top of each reference string (the TIA's common-mode
+reference and the integrator's) opens, because the two strings together draw about 10 uA. Every tail then carries
+nothing and the driver's 200 ohm loads pull OUTP and OUTN to VDD, so the outputs sit together and show no data.
+What is left is leakage.
+
+| Mode | PD | Supply current | Outputs |
+|---|---|---|---|
+| Active | low | 6.56 mA at tt | CML data |
+| Power-down | high | leakage, @@PD_TT@@ at tt and at most @@PD_MAX@@ at any corner | both at VDD |
+
+When PD falls the start-up restarts the core, and the offset loop acquires the average light from an empty
+integrator, whose differential state decays through its common-mode sense resistors while the receiver is down.
+The wake bench runs with the light, the PRBS7 data and the supply ripple on throughout and judges the eye as the
+power-up bench does: the time from PD falling until every later 127-bit window is open to 0.6 UI. It is longest at
+ss_cold, where the loop is slowest.
+
+![Wake-up from power-down](doc/wake.png)
+
+The series switches conduct in triode with about 2 mV across them. The headroom judge tells them from starved
+devices by their voltages alone (the gate within 50 mV of the far rail, counted from the body's rail, and at most
+50 mV across the device) and reports their largest drop apart from the margins (switch_drop). The integrator's
+switch is 8 um wide, under 1 kohm at ss_hot, because its drop lowers the cancellation pair's gates and the
+cancellation tail has the least headroom there.
+
+Every bench of a specification row, and the model bench, holds PD low.
 
 ## The four-channel array
 
@@ -111,7 +151,7 @@ current of its own. A channel is the receiver's chain (TIA, three limiter stages
 unchanged) on a local NMOS diode and 4 pF bypass, which turn that current into the channel's own NBIAS against the
 channel's own VSS. We distribute current rather than a bias voltage, because a shared NBIAS would turn every
 millivolt of ground drop between tiles into about 1 % of tail current. The diode and bypass sit in a subcircuit of
-their own (channel_bias), where a channel's branch can later be cut and clamped without touching the others.
+their own (channel_bias), which also holds the channel's power-down steering.
 
 ```
    IN0P/N  IN1P/N  IN2P/N  IN3P/N        detector edge, 250 um pitch
@@ -133,6 +173,13 @@ their own (channel_bias), where a channel's branch can later be cut and clamped 
 | INkP, INkN | input | channel k's detectors, as INP and INN of the receiver |
 | OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
 | DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
+| PDk | input | 1.8 V CMOS, high to power channel k down |
+
+A downed channel steers its branch current into a dummy diode to its own VSS (channel_bias) and clamps its NBIAS,
+so the branch PMOS keeps its drain voltage and stays saturated, and the core's shared gate never sees the change.
+Cutting the branch instead would take about 1 pC from the core's gate and step the live channels' current. A downed
+channel therefore still draws its branch (95 uA at tt). The core and its start-up turn off only when all four PD
+pins are high, through a four-input NAND drawn as transistors inside shared_bias.
 
 Each shared_bias branch is 61/64 of the receiver's bias output (95 uA at tt), because the far tile sits about
 16 mV below the supply source at ss_hot behind the package and rails, and at the full current the cancellation
@@ -191,27 +238,24 @@ failing item is on the pending list in signoff/pending, which `make check` print
 
 ```
 make eye-typ     # Python environment, then the 1 Gb/s eye at tt, with its figures
-make check       # measurement tests, the TIA layout, signoff run on every configuration side by side, then the pending list
+make check       # measurement tests, the TIA layout, signoff run on every configuration in turn, then the pending list
 ```
 
-`make eye-typ` creates a virtual environment in .venv with numpy and scipy, draws the TIA (the eye bench simulates
-its extraction) and runs the eye bench once through `signoff sim` at the typical corner, without the mismatch samples
-of the eye rows. On a clean clone with an empty HOME it took 49 s, most of it the Python packages. `make check` is
-what CI runs (through .ci/run, which also installs the system packages it needs). It runs the measurement tests, draws
-the TIA, and then runs the three configurations side by side, misty_lens.toml on 5 cores, array.toml on 3 and
-tia.toml on 1 (CHECK_JOBS_name in the Makefile), and prints each one's output with its wall time.
+`make eye-typ` creates a virtual environment in .venv with numpy and scipy, draws the TIA and merges its extraction
+(the eye bench simulates it) and runs the eye bench once through `signoff sim` at the typical corner, without the
+mismatch samples of the eye rows. `make check` is what CI runs (through .ci/run, which also installs the system
+packages it needs). It runs the measurement tests, draws the TIA and merges its extraction, and then runs the
+configurations in turn, the small ones first, each with as many simulations at once as `nproc` gives, so that no
+run ever shares a core and none comes near its time-out on a two-core machine. It prints each configuration's
+output with its wall time and its CPU minutes (signoff and every process it waited for, faults included), then
+their sums and the pending list. `taskset -c 0,1 make -n check` shows the jobs that a two-core machine gets.
 
-On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 39 min 54 s on 8 cores, the
-measurement tests 80 s of it. signoff/misty_lens.toml took 37 min 52 s, signoff/array.toml 26 min 21 s and
-signoff/tia.toml 49 s. The longest runs are the receiver's acquisition runs, up to 15 minutes of wall time with the
-machine full, and its power-up runs, about 11 minutes, followed by the array's eye runs, about 7 to 8 minutes each.
-This machine ran the same benches about twice as slowly as the earlier record of 10 min 6 s for the receiver alone
-(an acquisition run at tt alone now takes 11.3 minutes, against 4.6 to 5.3 minutes in that run), so the three
-configurations miss the 30 minutes that CI aims at here.
+@@CI_RUN@@
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the TIA into build/layout/tia.gds |
+| `make extraction` | extracts it (`signoff extract`) and merges its parallel fingers into build/extracted/tia_merged.spice |
 | `make layout-plot` | redraws doc/tia_layout.png from it (KLayout's Python module) |
 | `make eye-long` | the PRBS15 transistor eye at the four locked corners, 6 to 10 minutes of one core each (doc/eye_long.md) |
 | `make crossed-corners` | every short bench at the crossed corners of runs/crossed.toml (doc/crossed_corners.md) |
@@ -226,15 +270,15 @@ configurations miss the 30 minutes that CI aims at here.
 
 | File | Ports | Contents | Current at tt |
 |---|---|---|---|
-| circuits/bias.spice | VDD VSS NBIAS | beta multiplier on res_high_po with a cascode, self-disabling start-up, 25 uA per 4 um of tail width | 0.15 mA |
-| circuits/tia.spice | VDD VSS INP INN OUTP OUTN FBP FBN CMO CMI CANP CANN NBIAS | lvt pair with lvt cascodes and PMOS loads, RF = 7.35 kohm, common-mode amplifier at 0.7 of VDD, degenerated lvt cancellation pair with PMOS sources that return its common-mode current (drawn) | 2.3 mA |
+| circuits/bias.spice | VDD VSS NBIAS PD | beta multiplier on res_high_po with a cascode, self-disabling start-up, 25 uA per 4 um of tail width, power-down clamps | 0.15 mA |
+| circuits/tia.spice | VDD VSS INP INN OUTP OUTN FBP FBN CMO CMI CANP CANN NBIAS PD | lvt pair with lvt cascodes and PMOS loads, RF = 7.35 kohm, common-mode amplifier at 0.7 of VDD with its reference string's power-down switch, degenerated lvt cancellation pair with PMOS sources that return its common-mode current (drawn) | 2.3 mA |
 | circuits/la_stage.spice | VDD VSS INP INN OUTP OUTN NBIAS | lvt pair with 1 kohm res_high_po loads, 12 dB and 3 GHz loaded | 0.8 mA |
 | circuits/limiting_amp.spice | VDD VSS INP INN OUTP OUTN NBIAS | three la_stage in cascade | 2.4 mA |
 | circuits/cml_driver.spice | VDD VSS INP INN OUTP OUTN NBIAS | lvt pair with 200 ohm loads into 100 fF | 1.5 mA |
-| circuits/offset_integrator.spice | VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS | 1.4 Mohm arms, 5 pF per side, two-stage Miller OTA (DC gain above 380) with its own common-mode loop, 14 kohm and 1 pF output filter | 0.09 mA |
-| circuits/receiver.spice | VDD VSS INP INN OUTP OUTN | top level and receiver_core, with wire loads between the blocks | 6.56 mA |
-| circuits/shared_bias.spice | VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 | the bias core and start-up of bias.spice with four PMOS branches of 95 uA (array) | 0.43 mA |
-| circuits/channel.spice | VDD VSS INP INN OUTP OUTN IBIAS | the receiver's chain with wire loads on channel_bias, a local NBIAS diode and 4 pF bypass (array) | 6.1 mA |
+| circuits/offset_integrator.spice | VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS PD | 1.4 Mohm arms, 5 pF per side, two-stage Miller OTA (DC gain above 380) with its own common-mode loop, 14 kohm and 1 pF output filter, reference string with its power-down switch | 0.09 mA |
+| circuits/receiver.spice | VDD VSS INP INN OUTP OUTN PD | top level and receiver_core, with wire loads between the blocks | 6.56 mA |
+| circuits/shared_bias.spice | VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 PD0 PD1 PD2 PD3 | the bias core and start-up of bias.spice with four PMOS branches of 95 uA, enabled while any PD pin is low (array) | 0.43 mA |
+| circuits/channel.spice | VDD VSS INP INN OUTP OUTN IBIAS PD | the receiver's chain with wire loads on channel_bias, a local NBIAS diode and 4 pF bypass with the power-down steering into a dummy diode (array) | 6.1 mA |
 | circuits/receiver_array.spice | see the pin table above | four channels, shared_bias, bias wires and neighbour coupling, and array_supply (rails and damped decoupling) | 24.8 mA |
 
 The TIA and integrator bring the break nets of their loops out as pins (FBP, FBN, CMO, CMI), which receiver.spice
@@ -261,6 +305,8 @@ doc/design_review.rst keeps the findings of the design reviews with the run that
 | benches/powerup.spice | powerup_us: 1 us ramp with light, data and ripple on, 10 us, open for at least the last 4,000 bits | 4 corners |
 | benches/acquire.spice | acquire_us, crossing_skew_ui of the last 1,000 bits, loop_tau_us: light steps on with data, 12 us | 4 corners |
 | benches/slow_ramp.spice | slow_ramp_error_ua: 1 ms ramp with steady light | 4 corners |
+| benches/power_down.spice | pd_supply_ua, pd_output_mv: PD high, dark | 4 corners |
+| benches/wake.spice | wake_us: PD falls with light, data and ripple on, 10 us, open for at least the last 4,000 bits | 4 corners |
 | benches/tia_ac.spice (tia.toml) | zt_min_dbohm at the TIA's outputs, detectors at its inputs, la1 as its load | 4 corners, TIA extracted |
 | misty_lens/capacitance.py (tia.toml) | input and output capacitance mismatch of the extracted TIA | once |
 | benches/eye_long.spice (runs/eye_long.toml) | PRBS15 eye, skew and loop wander, 6 us | 4 corners, by hand |
@@ -288,11 +334,13 @@ the time points (doc/design_notes.md).
 
 The offset bench names no device, because the extraction renumbers the TIA's devices. It writes ngspice's device
 table (`show`) after each operating point, and misty_lens/headroom.py takes the smallest VDS - VDSAT over every
-device that carries 2 uA or more and is not diode-connected. Steering comes from the cancellation pair's
+device that carries 2 uA or more and is neither diode-connected nor a switch that is on. Steering comes from the cancellation pair's
 degeneration voltages.
 
-Five planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
-loop's phase margin, swapped terminals on the bias start-up device must fail the start-up row, integrating
+Six planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
+loop's phase margin, swapped terminals on the bias start-up device must fail the start-up row, the start-up's
+pull-up gate left on VSS instead of PD must fail the power-down leakage row (it draws about 1 uA, under the 2 uA of
+the power-down row, so the project holds the power-down current to 0.2 uA at every corner, where only leakage fits), integrating
 capacitors drawn 5 um a side instead of 50 um (a hundredth of the area) must close the model's PRBS15 eye through its
 loop pole, one feedback resistor drawn 10 % long must fail the TIA's LVS, and one shared_bias branch drawn with its
 gate on its own drain must fail the array's branch spread.
@@ -344,6 +392,7 @@ transistor eye-long record and with the acquire bench.
 ## Not built yet
 
 Only the TIA is drawn. The limiter, driver, integrator and both bias cells, the channel tile and the array are
-judged on their schematics with estimated wiring, and the macro has no power-down or loss-of-signal pins yet.
+judged on their schematics with estimated wiring, and the macro has no loss-of-signal flag or squelch yet. Each of
+these stands in signoff/pending.
 signoff/pending lists the crossings outside the locked corners where the headroom rule or the offset loop's
 crossover is not met.

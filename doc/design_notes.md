@@ -229,6 +229,12 @@ ngspice on the kit's corners unless an entry says otherwise.
   light is on throughout: in power-down the photocurrent has no path but the junctions, and the loop starts from an
   empty integrator with 8 uA to acquire after the core restarts. The record now ends 10 us after PD falls (5.1 us
   at ss_cold on the schematic).
+- **Steering switch too weak for the judge.** A channel's steering switch was first a W = 16 um nfet_01v8. Its
+  source sits on the channel's NBIAS diode, about 0.8 V above its body, so the body effect left it 0.15 V of
+  overdrive at ss_hot, and it carried the branch with 62 mV across it. The headroom judge, which calls a device a
+  switch only below 50 mV, read it as a starved device at -0.06 V of margin on every channel, and array_headroom
+  failed at ss_hot. It is now an nfet_01v8_lvt of W = 32 um (14 mV at ss_hot), and so is its partner into the
+  dummy diode.
 - **Switches read as starved devices.** The reference strings' power-down switches carry 3 uA to 5 uA with 1 mV to
   2 mV across them, and the headroom judge, which takes every conducting device that is not a diode, read them at
   -0.72 V of margin. The offset bench now writes vbs as well, and the judge passes over a device whose gate lies
@@ -262,6 +268,16 @@ ngspice on the kit's corners unless an entry says otherwise.
   `tia`. The script changes folder before it saves.
 - **Degeneration too long for the axis.** At L = 34 the degeneration resistors reached the cancellation tail strip,
   which moved above the axis.
+- **Every bench three times slower on the extraction.** With the power-down modes the receiver's sign-off took
+  185 CPU minutes on this machine, against a budget of 180 for all three configurations. Magic writes each finger
+  as a transistor of its own (153 in the TIA, against 20 in its schematic), and the eye run at tt took 60 s of one
+  core on the extraction against about 20 s on the schematic. The receiver and the array now simulate the
+  extraction with the fingers that share their nets, model and length merged and the all-one-net dummies dropped,
+  every wiring capacitance kept (make extraction). The eye at tt reads 0.880 UI against 0.885 UI (one sampling
+  phase) with the same height and supply current, in 20 s.
+- **Power-down switch with one gate strap.** The string's two-finger switch takes one finger's gate contact at the
+  top and the other's at the bottom. A first draft joined only the top strap, which would have left one finger's
+  gate floating; the PD trunk joins both.
 
 ## Measurement code
 
