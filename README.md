@@ -28,22 +28,23 @@ its own, with its package, rails and crosstalk.
 Every figure below is the worst over the four locked corners (tt; ss_hot and ss_cold at 1.71 V, 100 C and 0 C with
 high poly and MIM; ff_cold at 1.89 V, 0 C with low poly and MIM). All come from one `signoff run
 signoff/misty_lens.toml` of `make check` on a clean clone of the design as committed. The source column says what
-was simulated. "Extracted" is the TIA from its extracted layout (capacitance only) with the bias, limiter, driver and
-integrator from their schematics and estimated wire loads. "Model" is the Verilog-A model of model/receiver.va on the
+was simulated. "Extracted" is the TIA from its extracted layout (capacitance only, parallel fingers merged by `make
+extraction`) with the bias, limiter, driver and integrator from their schematics and estimated wire loads. "Model" is the Verilog-A model of model/receiver.va on the
 parameters that the model bench took from those blocks at the same corner. The TIA's own rows come from `signoff run
 signoff/tia.toml` in the same run. Rows marked "project" are our own checks from the design review and are not in
-the customer's table. doc/datasheet.md gives every row with its minimum, typical and maximum.
+the customer's table. doc/datasheet.md gives every row with its minimum, typical and maximum. The run is the
+clean-clone CI run described under "Getting started".
 
 | Figure | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Eye width, 1 Gb/s PRBS7, 250 mV slice, with supply ripple | at least 0.6 UI | 0.865 UI | ss_hot | eye | extracted |
-| Eye width at tt alone | at least 0.6 UI | 0.885 UI | tt | eye | extracted |
+| Eye width at tt alone | at least 0.6 UI | 0.880 UI | tt | eye | extracted |
 | Transimpedance, 2 MHz to 200 MHz, loop closed | at least 78 dBOhm | 117.5 dBOhm | ff_cold | ac | extracted |
-| Upper -3 dB bandwidth | at least 600 MHz | 708 MHz | ss_hot | ac | extracted |
+| Upper -3 dB bandwidth | at least 600 MHz | 706 MHz | ss_hot | ac | extracted |
 | Input noise, 1 MHz to 1 GHz, from .noise | at most 250 nA | 83.6 nA | ss_hot | ac | extracted |
 | Supply ripple (20 mV at 100 MHz) referred to the input, worse of dark and lit | at most 1 uA | 0.364 uA | ff_cold | supply | extracted |
-| Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.016 uA | ff_cold | offset | extracted |
-| Open-loop offset spread (reported) | none | 0.275 uA sigma | ff_cold | offset | extracted |
+| Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.015 uA | ff_cold | offset | extracted |
+| Open-loop offset spread (reported) | none | 0.365 uA sigma | ff_cold | offset | extracted |
 | Supply current | at most 13 mA | 6.56 mA | tt | eye | extracted |
 | TIA differential phase margin | at least 45 deg | 63.8 deg | ss_cold | stability | extracted |
 | TIA common-mode phase margin | at least 45 deg | 87.1 deg | ss_cold | stability | extracted |
@@ -55,21 +56,32 @@ the customer's table. doc/datasheet.md gives every row with its minimum, typical
 | Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 4 | eye | extracted |
 | Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye | extracted |
 | Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.93 us | ss_cold | powerup | extracted |
-| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.40 us | ss_cold | acquire | extracted |
+| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.41 us | ss_cold | acquire | extracted |
 | Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | 0.011 UI | tt | acquire | extracted |
 | Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.6e-6 uA | ss_hot | slow_ramp | extracted |
-| Offset loop time constant under data (project, reported) | none | 0.68 us to 3.51 us | ff_cold, ss_cold | acquire | extracted |
+| Offset loop time constant under data (project, reported) | none | 0.68 us to 3.50 us | ff_cold, ss_cold | acquire | extracted |
 | Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.108 V | ss_hot | offset | extracted |
-| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 392 | ss_cold | offset | extracted |
-| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.56 | ss_cold | offset | extracted |
+| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 395 | ss_cold | offset | extracted |
+| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.53 | ss_cold | offset | extracted |
 | Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.61 to 0.76 MHz | ss_hot, tt | stability | extracted |
 | Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.59 dB | ss_cold | ac | extracted |
-| Model bandwidth against the transistors' at the same corner | at most 10 % | 0.11 % | ff_cold | model | model |
+| Model bandwidth against the transistors' at the same corner | at most 10 % | 0.11 % | tt | model | model |
 | Eye width, 1 Gb/s PRBS15, one whole period after settling, with supply ripple | at least 0.6 UI | 0.795 UI | ss_hot | model | model |
 | Baseline wander at the limiter input, PRBS15 (reported) | none | 5.5 mV | ff_cold | model | model |
+| Supply current with PD high, dark (project) | at most 2 uA | 0.0028 uA | tt | power_down | extracted |
+| Supply current with PD high at every corner, leakage alone (project) | at most 0.2 uA | 0.025 uA | ss_hot | power_down | extracted |
+| OUTP - OUTN with PD high (project) | within 10 mV | 0 mV | every corner | power_down | extracted |
+| Wake-up, PD falling to an open eye in every later window, light, data and ripple on (project) | at most 10 us | 5.19 us | ss_cold | wake | extracted |
+| Drop across a power-down switch that is on, 20 samples (project, reported) | none | 2.09 mV | ss_cold | offset | extracted |
 | Model eye on the bits of the transistor eye-long run (project, stretch) | at least 0.6 UI | 0.795 UI | ss_hot | model_compare | model |
 | Model acquisition after the acquire bench's light step (project, stretch) | at most 10 us | 3.63 us | ss_cold | model_compare | model |
 | INP against INN and OUTP against OUTN capacitance, extracted TIA (project) | within 1 % | 0.31 %, 0.19 % | | tia_caps (tia.toml) | extracted |
+
+The open-loop offset spread reads 0.26 uA to 0.37 uA sigma on the merged extraction, where Magic's finger-by-finger
+netlist gave 0.20 uA to 0.28 uA. The kit draws one mismatch sample per transistor instance, scaled by 1/sqrt(W L) of
+that instance, so a merged transistor has the same sigma as its fingers together, but with a sixth of the instances
+the 20 fixed seeds draw other values, and 20 samples estimate a sigma only to about 16 %. The residual offset, which
+the loop sets, stays at 0.015 uA or less.
 
 The transient eye has no device noise, because ngspice devices are silent in transient. The noise figure comes from
 .noise alone, and at 84 nA rms it is a third of the 250 nA that the 250 mV slice maps to at the input.
@@ -125,7 +137,7 @@ What is left is leakage.
 | Mode | PD | Supply current | Outputs |
 |---|---|---|---|
 | Active | low | 6.56 mA at tt | CML data |
-| Power-down | high | leakage, @@PD_TT@@ at tt and at most @@PD_MAX@@ at any corner | both at VDD |
+| Power-down | high | leakage, 0.0028 uA at tt and at most 0.025 uA at any corner | both at VDD |
 
 When PD falls the start-up restarts the core, and the offset loop acquires the average light from an empty
 integrator, whose differential state decays through its common-mode sense resistors while the receiver is down.
@@ -204,17 +216,22 @@ array. doc/datasheet.md gives every row with its minimum, typical and maximum.
 |---|---|---|---|---|
 | Lowest eye width of the four channels, 1 Gb/s PRBS7, three aggressors, ripple at the source | at least 0.6 UI | 0.78 UI | ss_hot | array_eye |
 | Lowest eye width at tt alone | at least 0.6 UI | 0.815 UI | tt | array_eye |
-| Lowest eye width, aggressors 0.25, 0.5 and 0.75 UI late (project) | at least 0.6 UI | 0.775 UI | ss_hot, 0.75 UI | array_eye |
+| Lowest eye width, aggressors 0.25, 0.5 and 0.75 UI late (project) | at least 0.6 UI | 0.775 UI | ss_hot, 0.75 UI | array_eye_aggressors |
+| Lowest eye width of the live channels, channel 2's PD raised at the start of the window (project) | at least 0.6 UI | 0.80 UI | ss_hot | array_eye_aggressors |
+| Move of a live channel's loop state after channel 2 goes down (project, reported) | none | 0.014 uA | ss_hot | array_eye_aggressors |
 | Eye penalty against the single receiver in the same run (project, reported) | none | 0.08 UI | ss_hot | array_eye |
-| Crosstalk, worst pair, 1 MHz to 3 GHz (reported; project limit) | at most -40 dB | -56.3 dB | ss_cold, channel 3 into 2 | array_crosstalk |
+| Crosstalk, worst pair, 1 MHz to 3 GHz (reported; project limit) | at most -40 dB | -56.3 dB | ss_cold | array_crosstalk |
 | Rail impedance seen from a tile, 1 MHz to 3 GHz (project, reported) | none | 9.0 ohm | ss_hot | array_crosstalk |
-| Fall of the rail impedance after its largest value (project) | at most 3 dB | 1.3 dB | ff_cold | array_crosstalk |
+| Fall of the rail impedance after its largest value (project) | at most 3 dB | 1.4 dB | ff_cold | array_crosstalk |
 | Shared bias start-up, every branch within 5 %, 1 us and 1 ms ramps | at most 10 us | 2.65 us | ss_hot, 1 us | array_startup |
 | Branch spread against the mean of the four, 20 samples a corner (project) | at most 5 % | 0.82 % | ss_cold | array_startup |
-| Smallest VDS minus VDSAT, every channel, dark and lit, 20 samples (project) | at least 0.1 V | 0.113 V | ss_hot | array_offset |
-| Steered share of a cancellation half-tail at 8 uA, 20 samples (project) | at most 0.8 | 0.60 | ss_cold | array_offset |
+| Smallest VDS minus VDSAT, every channel, dark and lit, 20 samples (project) | at least 0.1 V | 0.119 V | ss_hot | array_offset |
+| Drop across a switch that is on (steering and string switches), 20 samples (project, reported) | none | 14.2 mV | ss_hot | array_offset |
+| Steered share of a cancellation half-tail at 8 uA, 20 samples (project) | at most 0.8 | 0.61 | ss_cold | array_offset |
 | Drop of either rail from the pads to the far tile (project) | at most 10 mV | 3.1 mV | ss_hot | array_offset |
 | Supply current of the array, 8 uA on every channel (project, reported) | none | 24.8 mA | tt | array_supply |
+| Change of a live channel's supply current with one or three channels down, dark (project) | at most 1 % | 0.16 % | ss_hot | array_power_down |
+| Supply current of the array with all four channels down, dark (project, reported) | none | 0.10 uA | ss_hot | array_power_down |
 
 A planted fault, one shared_bias branch drawn with its gate on its own drain, must fail the branch spread row (that
 branch carries about three times the others' current). The eye penalty and the crossing skew of -0.03 UI to
@@ -250,7 +267,12 @@ run ever shares a core and none comes near its time-out on a two-core machine. I
 output with its wall time and its CPU minutes (signoff and every process it waited for, faults included), then
 their sums and the pending list. `taskset -c 0,1 make -n check` shows the jobs that a two-core machine gets.
 
-@@CI_RUN@@
+On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 15 min 45 s on 8 cores, the
+measurement tests (172) 114 s of it. The sign-off took 791 s of wall time and 79.5 CPU minutes: tia.toml 12 s and
+0.4 CPU minutes, array.toml 180 s and 22.6, misty_lens.toml 599 s and 56.5. The longest runs are the receiver's
+acquisition, power-up and wake runs, a few minutes of one core each. Before the TIA's extraction was merged finger
+by finger, the receiver's configuration alone took 185 CPU minutes on this machine. A two-core machine should take
+about half the CPU minutes in wall time, about 45 minutes for the whole of CI.
 
 | Target | What it does |
 |---|---|

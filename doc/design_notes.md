@@ -275,6 +275,11 @@ ngspice on the kit's corners unless an entry says otherwise.
   extraction with the fingers that share their nets, model and length merged and the all-one-net dummies dropped,
   every wiring capacitance kept (make extraction). The eye at tt reads 0.880 UI against 0.885 UI (one sampling
   phase) with the same height and supply current, in 20 s.
+- **Open-loop offset spread after the merge.** On the merged extraction the open-loop offset spread read 0.26 uA
+  to 0.37 uA sigma over the corners, against 0.20 uA to 0.28 uA on Magic's finger-by-finger netlist. The kit's
+  mismatch term goes as 1/sqrt(W L) of each instance and is drawn once per instance, so the merged transistor has
+  the sigma of its fingers together. The fixed seeds draw other values for a sixth of the instances, and a sigma
+  from 20 samples is known only to about 16 %. The figure is reported, and the residual offset stays at 0.015 uA.
 - **Power-down switch with one gate strap.** The string's two-finger switch takes one finger's gate contact at the
   top and the other's at the bottom. A first draft joined only the top strap, which would have left one finger's
   gate floating; the PD trunk joins both.

@@ -22,6 +22,12 @@ minutes of one core at tt and ss_hot and 9 minutes at ss_cold and ff_cold on a s
 | ss_cold | 0.810 UI | 500 mV | -0.020 UI | 0.55 uA | 4.87 mA |
 | ff_cold | 0.800 UI | 613 mV | -0.018 UI | 0.99 uA | 7.88 mA |
 
+The same command was run again after the power-down mode was added, with the TIA's extraction merged finger by
+finger (`make extraction`) as the receiver's configuration now simulates it. It gave 0.800 UI, 0.780 UI, 0.810 UI and
+0.800 UI (tt, ss_hot, ss_cold, ff_cold), skews of -0.026 UI, -0.025 UI, -0.020 UI and -0.018 UI, wander of 0.84 uA,
+0.64 uA, 0.55 uA and 0.99 uA, and heights within 1 mV of the table. Only ss_hot moved, by one sampling phase
+(0.005 UI).
+
 Every corner meets 0.6 UI and the project's 0.03 UI on the crossing skew. The margin on the skew is smallest at tt,
 0.004 UI. The CI eye on PRBS7 reads 0.865 UI to 0.885 UI with a skew under 0.004 UI, so the PRBS15 record is about
 0.08 UI narrower.
