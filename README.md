@@ -271,8 +271,10 @@ On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took
 measurement tests (172) 114 s of it. The sign-off took 791 s of wall time and 79.5 CPU minutes: tia.toml 12 s and
 0.4 CPU minutes, array.toml 180 s and 22.6, misty_lens.toml 599 s and 56.5. The longest runs are the receiver's
 acquisition, power-up and wake runs, a few minutes of one core each. Before the TIA's extraction was merged finger
-by finger, the receiver's configuration alone took 185 CPU minutes on this machine. A two-core machine should take
-about half the CPU minutes in wall time, about 45 minutes for the whole of CI.
+by finger, the receiver's configuration alone took 185 CPU minutes on this machine. The same command on the next
+commit, confined to two cores (`taskset -c 0,1`, which nproc reads as 2), took 49 min 12 s: the tests 127 s, the
+sign-off 2,787 s of wall time and 85.9 CPU minutes (tia.toml 23 s, array.toml 833 s, misty_lens.toml 1,931 s), with
+every configuration at SIGNOFF PASS and no run near its time-out.
 
 | Target | What it does |
 |---|---|
