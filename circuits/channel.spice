@@ -16,10 +16,10 @@ XC1 NBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 * lvt and wide, because the source sits a diode voltage above the body: 62 mV across a W = 16 um nfet_01v8 at ss_hot
 XM2 IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XM3 IBIAS PD DUMMY VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* the NBIAS diode's size, so the branch's drain stays where it was
 XM4 DUMMY DUMMY VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-* NBIAS clamp
+* NBIAS clamp and PD inverter, minimum sizes: leakage and gates only
 XM5 NBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PD inverter
 XM6 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends channel_bias

@@ -43,6 +43,7 @@ XM10 pgate kick ngate VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 p
 
 
 * enable
+* minimum sizes, as the bias's own power-down logic: the gates drive gates and the clamps carry leakage alone
 * The core runs while any channel is up: ENABLE is the NAND of PD0 to PD3. A downed channel steers its own
 * branch into a dummy diode, so the core and the other branches never see it.
 XM13 ENABLE PD0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
