@@ -11,7 +11,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSED := ss_fast_supply,ff_slow_supply,sf_hot,sf_cold,fs_hot,fs_cold,ss_low_passives,ff_high_passives
 
-.PHONY: all setup eye-typ eye-long crossed-corners input-range corner-grid test check layout extraction layout-plot stimulus plots datasheet model-typ clean
+comma := ,
+
+.PHONY: all setup eye-typ eye-long crossed-corners input-range corner-grid test check layout extraction layout-plot stimulus plots datasheet model-typ los-correction clean
 
 all: eye-typ
 
@@ -115,6 +117,14 @@ define check_one
   times >build/check/$(call check_name,$(1)).times; \
   tail -n 1 build/check/$(call check_name,$(1)).times | $(VENV)/bin/python -m misty_lens.cpu_minutes >build/check/$(call check_name,$(1)).cpu )
 endef
+
+# The loss-of-signal detector's corrections for data with ripple, from the los_waveform bench at every locked
+# corner (about 2 minutes of one core each); los_levels reads them and los_correction_current checks them
+LOS_CORNERS := tt,ss_hot,ss_cold,ff_cold
+los-correction: setup layout extraction
+	rm -rf build/los_correction
+	signoff sim signoff/misty_lens.toml los_waveform --corner $(LOS_CORNERS) -j $(JOBS) --out build/los_correction || test $$? -eq 1
+	$(VENV)/bin/python -m misty_lens.loss_of_signal table $(addprefix build/los_correction/spec/los_waveform/,$(subst $(comma), ,$(LOS_CORNERS))) --out benches/los_correction.csv
 
 layout: build/layout/tia.gds
 

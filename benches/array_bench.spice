@@ -8,6 +8,7 @@
 .include ../circuits/la_stage.spice
 .include ../circuits/cml_driver.spice
 .include ../circuits/offset_integrator.spice
+.include ../circuits/los_detector.spice
 .include detector.spice
 
 * package
@@ -24,7 +25,9 @@ Xdetectors2 OPT2 DVDD2 DVSS2 IN2P IN2N detectors
 Xdetectors3 OPT3 DVDD3 DVSS3 IN3P IN3N detectors
 
 Xarray VDD VSS IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N
-+ DVDD0 DVSS0 DVDD1 DVSS1 DVDD2 DVSS2 DVDD3 DVSS3 PD0 PD1 PD2 PD3 receiver_array
++ DVDD0 DVSS0 DVDD1 DVSS1 DVDD2 DVSS2 DVDD3 DVSS3 PD0 PD1 PD2 PD3 SQUELCH LOS0 LOS1 LOS2 LOS3 receiver_array
+* squelch off, as in every bench of a specification row
+Vsquelch SQUELCH 0 DC 0
 
 * every channel up
 Vpd0 PD0 0 DC 0

@@ -9,8 +9,9 @@
 * penalty compares the two at the same corner in the same run.
 Vreference REFVDD 0 DC {vdd} SIN({vdd} 20m 100MEG)
 Xreference_detectors OPT1 REFVDD 0 REFINP REFINN detectors
-Xreference REFVDD 0 REFINP REFINN REFOUTP REFOUTN REFPD receiver
+Xreference REFVDD 0 REFINP REFINN REFOUTP REFOUTN REFPD REFSQUELCH REFLOS receiver
 Vreference_pd REFPD 0 DC 0
+Vreference_squelch REFSQUELCH 0 DC 0
 Itest_reference REFINN REFINP DC 0
 Creferencep REFOUTP 0 100f
 Creferencen REFOUTN 0 100f

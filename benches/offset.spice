@@ -1,4 +1,4 @@
-* misty-lens input offset, loop closed and open, one mismatch sample
+* misty-lens input offset, loop closed and open, and the dark steering, one mismatch sample
 .param vdd=1.8
 .param mc_mm_switch=1
 
@@ -9,14 +9,17 @@
 .include ../circuits/cml_driver.spice
 .include ../circuits/offset_integrator.spice
 .include ../circuits/bias.spice
+.include ../circuits/los_detector.spice
 .include detector.spice
 
 Vsupply VDD 0 DC {vdd}
 Vopt OPT 0 DC 0 AC 1
 Itest INN INP DC 0
 Xdetectors OPT VDD 0 INP INN detectors
-Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN TIAP TIAN TCM TCM INTP INTN CANP CANN ICM ICM PD receiver_core
+Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN TIAP TIAN TCM TCM INTP INTN CANP CANN ICM ICM PD DET DET AVGP AVGN AVGP AVGN SQUELCH LOS receiver_core
 Vpd PD 0 DC 0
+* squelch off, as in every bench of a specification row
+Vsquelch SQUELCH 0 DC 0
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f
 
@@ -34,6 +37,9 @@ let vout_dark = v(outp) - v(outn)
 set vout_dark = "$&vout_dark"
 let gate_cm = (v(canp) + v(cann)) / 2
 set gate_cm = "$&gate_cm"
+* the feedback resistors' drops, whose difference carries the loop's steering (the amplifier's inputs draw none)
+let rf_dark = (v(tian) - v(inp)) - (v(tiap) - v(inn))
+set rf_dark = "$&rf_dark"
 * every device's operating point, for the headroom post script
 show m : vgs vds vbs vdsat id > devices_dark.txt
 ac lin 1 20MEG 20MEG
@@ -77,10 +83,17 @@ alter vhold dc = $gate_cm
 op
 let tia_first = v(tiap) - v(tian)
 set tia_first = "$&tia_first"
+let rf_first = (v(tian) - v(inp)) - (v(tiap) - v(inn))
+set rf_first = "$&rf_first"
 alter itest dc = 0.1u
 op
 let tia_slope = (v(tiap) - v(tian) - $tia_first) / 0.1u
 set tia_slope = "$&tia_slope"
+* Dark steering: the current that the loop steers into the inputs in the dark, as the test current that would move
+* the feedback resistors' drops as far (the figure that rules out a flag on the average light)
+let rf_slope = ((v(tian) - v(inp)) - (v(tiap) - v(inn)) - $rf_first) / 0.1u
+let dark_steering_ua = $rf_dark / rf_slope * 1e6
+print dark_steering_ua
 let estimate = -$tia_first / $tia_slope
 set estimate = "$&estimate"
 alter itest dc = $estimate

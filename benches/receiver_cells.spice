@@ -7,4 +7,5 @@
 .include ../circuits/cml_driver.spice
 .include ../circuits/offset_integrator.spice
 .include ../circuits/bias.spice
+.include ../circuits/los_detector.spice
 .include detector.spice

@@ -8,13 +8,16 @@
 .include ../circuits/cml_driver.spice
 .include ../circuits/offset_integrator.spice
 .include ../circuits/bias.spice
+.include ../circuits/los_detector.spice
 .include ../benches/detector.spice
 
 Vsupply VDD 0 DC {vdd}
 Vopt OPT 0 DC 0
 Xdetectors OPT VDD 0 INP INN detectors
-Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN FBP FBN TCMO TCMI INTP INTN CANP CANN ICMO ICMI PD receiver_core
+Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN FBP FBN TCMO TCMI INTP INTN CANP CANN ICMO ICMI PD DET DET AVGP AVGN AVGP AVGN SQUELCH LOS receiver_core
 Vpd PD 0 DC 0
+* squelch off, as in every bench of a specification row
+Vsquelch SQUELCH 0 DC 0
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f
 

@@ -12,11 +12,13 @@
 
 Vsupply VDD 0 DC {vdd} SIN({vdd} 20m 100MEG)
 Xdetectors OPT VDD 0 INP INN detectors
-Xreceiver VDD 0 INP INN OUTP OUTN PD receiver
+Xreceiver VDD 0 INP INN OUTP OUTN PD SQUELCH LOS receiver
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f
 
 * powered down from the start, PD falling with a 100 ps edge
+* squelch off, as in every bench of a specification row
+Vsquelch SQUELCH 0 DC 0
 Vpd PD 0 DC {vdd} PWL(0 {vdd} {release} {vdd} {release + 100p} 0)
 
 .csparam light_on_value={light_on}

@@ -24,10 +24,11 @@ XM6 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XM7 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends channel_bias
 
-.subckt channel VDD VSS INP INN OUTP OUTN IBIAS PD
+.subckt channel VDD VSS INP INN OUTP OUTN IBIAS PD SQUELCH LOS
 Xtia VDD VSS INP INN TIAP TIAN TIAP TIAN TCM TCM CANP CANN NBIAS PD tia
-Xlimiter VDD VSS TIAP TIAN SENSP SENSN NBIAS limiting_amp
-Xdriver VDD VSS SENSP SENSN OUTP OUTN NBIAS cml_driver
+Xlimiter VDD VSS TIAP TIAN SENSP SENSN LA2P LA2N NBIAS limiting_amp
+Xdriver VDD VSS SENSP SENSN OUTP OUTN SQ NBIAS cml_driver
+Xlos VDD VSS LA2P LA2N SENSP SENSN DET DET AVGP AVGN AVGP AVGN SQUELCH LOS SQ NBIAS PD los_detector
 Xintegrator VDD VSS SENSP SENSN CANP CANN ICM ICM NBIAS PD offset_integrator
 Xbias VDD VSS IBIAS NBIAS PD channel_bias
 
@@ -42,4 +43,8 @@ Coutn OUTN VSS 5f
 Ccanp CANP VSS 30f
 Ccann CANN VSS 30f
 Cnbias NBIAS VSS 45f
+* the detector sits beside la2, about 15 um away
+Cla2p LA2P VSS 2f
+Cla2n LA2N VSS 2f
+Csq SQ VSS 5f
 .ends channel

@@ -1,6 +1,7 @@
 * three-stage limiting amplifier
 
-.subckt limiting_amp VDD VSS INP INN OUTP OUTN NBIAS
+* LA2P and LA2N are ports for the loss-of-signal detector.
+.subckt limiting_amp VDD VSS INP INN OUTP OUTN LA2P LA2N NBIAS
 Xla1 VDD VSS INP INN LA1P LA1N NBIAS la_stage
 Xla2 VDD VSS LA1P LA1N LA2P LA2N NBIAS la_stage
 Xla3 VDD VSS LA2P LA2N OUTP OUTN NBIAS la_stage

@@ -1,10 +1,14 @@
 * misty-lens receiver top level
 
 * Every loop-break pair is a port here, so the stability bench can open the loops of the real top level.
+* DETO to DETI (the detector's average into its comparator) and AVGOP, AVGON to AVGIP, AVGIN (la3's average into
+* the loop-settled window) are break pins of the loss-of-signal flag.
 .subckt receiver_core VDD VSS INP INN OUTP OUTN TIAP TIAN FBP FBN TCMO TCMI INTP INTN CANP CANN ICMO ICMI PD
++ DETO DETI AVGOP AVGON AVGIP AVGIN SQUELCH LOS
 Xtia VDD VSS INP INN TIAP TIAN FBP FBN TCMO TCMI CANP CANN NBIAS PD tia
-Xlimiter VDD VSS TIAP TIAN SENSP SENSN NBIAS limiting_amp
-Xdriver VDD VSS SENSP SENSN OUTP OUTN NBIAS cml_driver
+Xlimiter VDD VSS TIAP TIAN SENSP SENSN LA2P LA2N NBIAS limiting_amp
+Xdriver VDD VSS SENSP SENSN OUTP OUTN SQ NBIAS cml_driver
+Xlos VDD VSS LA2P LA2N SENSP SENSN DETO DETI AVGOP AVGON AVGIP AVGIN SQUELCH LOS SQ NBIAS PD los_detector
 Xintegrator VDD VSS SENSP SENSN INTP INTN ICMO ICMI NBIAS PD offset_integrator
 Xbias VDD VSS NBIAS PD bias
 
@@ -19,8 +23,13 @@ Coutn OUTN VSS 5f
 Ccanp CANP VSS 30f
 Ccann CANN VSS 30f
 Cnbias NBIAS VSS 45f
+* the detector sits beside la2, about 15 um away
+Cla2p LA2P VSS 2f
+Cla2n LA2N VSS 2f
+Csq SQ VSS 5f
 .ends receiver_core
 
-.subckt receiver VDD VSS INP INN OUTP OUTN PD
-Xcore VDD VSS INP INN OUTP OUTN TIAP TIAN TIAP TIAN CM CM CANP CANN CANP CANN ICM ICM PD receiver_core
+.subckt receiver VDD VSS INP INN OUTP OUTN PD SQUELCH LOS
+Xcore VDD VSS INP INN OUTP OUTN TIAP TIAN TIAP TIAN CM CM CANP CANN CANP CANN ICM ICM PD
++ DET DET AVGP AVGN AVGP AVGN SQUELCH LOS receiver_core
 .ends receiver

@@ -3,11 +3,11 @@
 * DVDDk and DVSSk are tile k's own rails at the detector edge, where that channel's detectors take their bias.
 * They carry the detectors' current only and are not to be tied to the pads.
 .subckt receiver_array VDD VSS IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N
-+ DVDD0 DVSS0 DVDD1 DVSS1 DVDD2 DVSS2 DVDD3 DVSS3 PD0 PD1 PD2 PD3
-Xch0 DVDD0 DVSS0 IN0P IN0N OUT0P OUT0N IBIAS0 PD0 channel
-Xch1 DVDD1 DVSS1 IN1P IN1N OUT1P OUT1N IBIAS1 PD1 channel
-Xch2 DVDD2 DVSS2 IN2P IN2N OUT2P OUT2N IBIAS2 PD2 channel
-Xch3 DVDD3 DVSS3 IN3P IN3N OUT3P OUT3N IBIAS3 PD3 channel
++ DVDD0 DVSS0 DVDD1 DVSS1 DVDD2 DVSS2 DVDD3 DVSS3 PD0 PD1 PD2 PD3 SQUELCH LOS0 LOS1 LOS2 LOS3
+Xch0 DVDD0 DVSS0 IN0P IN0N OUT0P OUT0N IBIAS0 PD0 SQUELCH LOS0 channel
+Xch1 DVDD1 DVSS1 IN1P IN1N OUT1P OUT1N IBIAS1 PD1 SQUELCH LOS1 channel
+Xch2 DVDD2 DVSS2 IN2P IN2N OUT2P OUT2N IBIAS2 PD2 SQUELCH LOS2 channel
+Xch3 DVDD3 DVSS3 IN3P IN3N OUT3P OUT3N IBIAS3 PD3 SQUELCH LOS3 channel
 * between the pads, in the middle of the array
 Xbias VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 PD0 PD1 PD2 PD3 shared_bias
 

@@ -252,8 +252,9 @@ project today.
      - high
      - Squelch is a mode of its own behind an input SQUELCH, held low in every bench of a specification row and in
        the model bench. Its row asks for at most -125 mV, the eye's slice.
-     - Every specification bench with SQUELCH low; los_step with it high.
-     - no, squelch is not built yet
+     - Every specification bench and the model bench with SQUELCH low; ``los_squelch`` in los_step with it high
+       (OUTN - OUTP at least 125 mV once LOS has been high 50 ns).
+     - yes
    * - 27
      - Power-down clamps on the bias core fight its start-up: with ngate low the pull-up lifts the kick node and XM10
        carries about 120 uA from the pgate clamp into the ngate clamp, or restarts the core. The reference strings
@@ -270,16 +271,21 @@ project today.
      - A loss-of-signal threshold referred to the constant-gm bias spreads 0.7 to 1.65 of typical, and with the
        chain's offset no threshold meets the rows at 3 sigma.
      - medium
-     - The reference is a fraction of VDD across a res_high_po, and the flag reads the data's amplitude (case 34).
-     - los_levels on 20 samples at every corner.
-     - no, the flag is not built yet
+     - The flag reads the data's amplitude (case 34). A fraction of VDD fell at 1.71 V, where the chain's gain is
+       highest (case 36), so the threshold is a ratio of res_high_po units times NBIAS, which holds 0.80 V to 0.82 V
+       over the corners, applied through a replica of the detector.
+     - ``los_assert_level``, ``los_deassert_level`` and ``los_hysteresis`` in los_levels on 20 samples at every
+       corner.
+     - yes (the two level rows are open in signoff/pending)
    * - 29
      - Stepped operating points cannot show a hysteresis, because each ngspice op starts afresh (a toy trigger
        returned its unstable midpoint from either side).
      - medium
-     - los_levels takes the comparator's trip levels from .dc sweeps up and down, which keep its state.
-     - los_levels run time in CI.
-     - no, the flag is not built yet
+     - los_levels takes the comparator's trip levels from ramps of its input up and down. Under the simulator's
+       compatibility mode every .dc point fell back to gmin stepping and lost the state, so the ramps are one slow
+       transient (3.8 us, about 10 s of one core a sample), which keeps it.
+     - ``los_hysteresis`` with the fault ``los_feedback_inverted``; the run time in make check's CPU minutes.
+     - yes
    * - 30
      - Arms that track the degeneration cannot move the offset loop's crossover, which goes as 1/(R_poly C_MIM)
        under constant-gm bias; the recorded attempt with 1.8 Mohm arms met the grid but the acquire record was too
@@ -327,8 +333,8 @@ project today.
      - medium
      - The flag reads the data's amplitude on la2's outputs, after the loop has removed the DC; the offset bench
        reports the dark steering on every sample.
-     - The offset bench's steering figure; los_levels.
-     - no, the flag is not built yet
+     - ``dark_steering`` (reported) in the offset bench on 20 samples at every corner; los_levels.
+     - yes
    * - 35
      - An array eye run with one aggressor's PD toggling would be voided by its own judge, which raises on any
        channel's drift, and cutting a branch would take about 1 pC from the core's gate, a 15 % to 25 % step on the
@@ -338,4 +344,42 @@ project today.
        names the toggled channel, and the judge leaves it out of the width, checks that its output goes quiet, and
        judges the live channels' drift before the toggle.
      - ``array_eye_width_pd_toggle`` at ss_hot.
+     - yes
+   * - 36
+     - The specification's ripple enters through the upper detector's 60 fF as 0.36 uA peak, which a full-wave
+       detector reads as about 0.5 uA peak-to-peak of data, so a threshold just above 0.5 uA passes benches without
+       ripple and never asserts in the dark beside switching logic.
+     - high
+     - The assert level sits above the ripple's reading at the corner of highest gain, with a detector that
+       rectifies linearly (a source-coupled pair in weak inversion after a pre-amplifier) and a reference that does
+       not follow VDD; every loss-of-signal case runs with the ripple on.
+     - los_levels (the dark and 0.5 uA corrections from PRBS7 transients with ripple) and los_step.
+     - yes (the two level rows are open in signoff/pending)
+   * - 37
+     - One DC level is not the data's reading: la2 keeps la3's input offset, so +i and -i read differently, and the
+       data's transitions and la2's bandwidth lower a full-wave average of PRBS7 below the DC level.
+     - high
+     - Each sample's transfer is the average of both signs with the comparator's input opened; the comparator's trip
+       levels come from its own input's ramps; a 300 ns PRBS7 transient with ripple at every corner (dark, 0.5 uA
+       and 2 uA) corrects the transfer. The corrections sit in benches/los_correction.csv, written by
+       ``make los-correction``, and ``los_correction_current`` checks them against a fresh run at every corner.
+     - los_levels, los_waveform and ``los_correction_current``.
+     - yes
+   * - 38
+     - While the loop slews its error clips la2, which the detector reads as full amplitude, so LOS would fall and
+       squelch release for the slew, and for good in overload; a de-assert case with light and data returning together
+       passes without data.
+     - medium
+     - A window comparator on a 300 ns average of la3's output holds LOS high while the loop is unsettled, with break
+       pins in receiver_core, and LOS falls only after its conditions have held 0.6 us to 0.9 us.
+     - ``los_light_without_data`` (no time low while the light comes on without data) and ``los_step_deassert``
+       with the loop settled, in los_step.
+     - yes
+   * - 39
+     - In power-down the flag's currents stop and nothing sets the comparator's output, so the LOS and squelch gates
+       can sit mid-rail and draw tens of uA, and the flag's reference string has no switch.
+     - medium
+     - PD forces LOS high and the detector's average to VSS, clamps every comparator's output and mirror, opens the
+       rectifiers' drains and the flag's reference supply, and turns the reference's OTA off.
+     - ``power_down_los`` and ``power_down_current`` and ``power_down_leakage`` with SQUELCH low and high.
      - yes

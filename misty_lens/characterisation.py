@@ -51,8 +51,9 @@ Vsupply VDD 0 DC {vdd} AC 0
 Vopt OPT 0 DC 0 AC 1
 Itest INN INP DC 0
 Xdetectors OPT VDD 0 INP INN detectors
-Xreceiver VDD 0 INP INN OUTP OUTN PD receiver
+Xreceiver VDD 0 INP INN OUTP OUTN PD SQUELCH LOS receiver
 Vpd PD 0 DC 0
+Vsquelch SQUELCH 0 DC 0
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f
 
@@ -67,7 +68,7 @@ let vin = (v(inp) + v(inn)) / 2
 let vocm = (v(outp) + v(outn)) / 2
 let idd = -i(vsupply)
 let gate_cm = (v(xreceiver.canp) + v(xreceiver.cann)) / 2
-let la2_cm = (v(xreceiver.xcore.xlimiter.la2p) + v(xreceiver.xcore.xlimiter.la2n)) / 2
+let la2_cm = (v(xreceiver.xcore.la2p) + v(xreceiver.xcore.la2n)) / 2
 let sense_cm = (v(xreceiver.xcore.sensp) + v(xreceiver.xcore.sensn)) / 2
 let can_dark = v(xreceiver.canp) - v(xreceiver.cann)
 print vin vocm idd gate_cm la2_cm sense_cm can_dark
@@ -126,8 +127,9 @@ Vsupply VDD 0 DC {vdd}
 Vopt OPT 0 DC 0
 Itest INN INP DC 0
 Xdetectors OPT VDD 0 INP INN detectors
-Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN TIAP TIAN TCM TCM INTP INTN CANP CANN ICM ICM PD receiver_core
+Xcore VDD 0 INP INN OUTP OUTN TIAP TIAN TIAP TIAN TCM TCM INTP INTN CANP CANN ICM ICM PD DET DET AVGP AVGN AVGP AVGN SQUELCH LOS receiver_core
 Vpd PD 0 DC 0
+Vsquelch SQUELCH 0 DC 0
 Cloadp OUTP 0 100f
 Cloadn OUTN 0 100f
 
@@ -173,7 +175,7 @@ Vladiff LADIFF 0 DC 0
 Elap LAINP LACM LADIFF 0 0.5
 Elan LAINN LACM LADIFF 0 -0.5
 Xla VDD 0 LAINP LAINN SENSP SENSN LANBIAS la_stage
-Xladriver VDD 0 SENSP SENSN LAOUTP LAOUTN LANBIAS cml_driver
+Xladriver VDD 0 SENSP SENSN LAOUTP LAOUTN 0 LANBIAS cml_driver
 Xlaintegrator VDD 0 SENSP SENSN LACANP LACANN LAICM LAICM LANBIAS PD offset_integrator
 Xlabias VDD 0 LANBIAS PD bias
 Vpd PD 0 DC 0
@@ -185,7 +187,7 @@ Vdrcm DRCM 0 DC {sense_cm:.6g}
 Vdrdiff DRDIFF 0 DC 0
 Edrp DRINP DRCM DRDIFF 0 0.5
 Edrn DRINN DRCM DRDIFF 0 -0.5
-Xdriver VDD 0 DRINP DRINN DROUTP DROUTN DRNBIAS cml_driver
+Xdriver VDD 0 DRINP DRINN DROUTP DROUTN 0 DRNBIAS cml_driver
 Xdrbias VDD 0 DRNBIAS PD bias
 Cdroutp DROUTP 0 100f
 Cdroutn DROUTN 0 100f

@@ -9,6 +9,11 @@ diode-connected device is saturated by construction and is passed over.
 A switch (the power-down switch atop a reference string, a channel's steering switch) conducts in triode on
 purpose. It is told apart by its voltages alone: its gate sits on the rail that turns it on and it has only a few
 millivolts across it. Its drop is reported apart from the margins.
+
+The loss-of-signal flag's comparators and logic switch by design, so a settled comparator has a device in triode
+that carries its tail. Those devices sit in subcircuits of their own, named on the command line (--pass-over, a
+part of the device's path such as xlos.xq); they are counted and passed over. This names instances, not devices,
+and holds while the flag's cell is a schematic.
 """
 
 import argparse
@@ -77,9 +82,14 @@ def conducting(devices):
     return [device for device in devices if abs(device["id"]) >= LEAST_CURRENT_A and not diode(device)]
 
 
-def tightest(devices, vdd):
-    """The conducting device with the smallest VDS - VDSAT, and that margin; switches are passed over."""
-    judged = [device for device in conducting(devices) if not switch(device, vdd)]
+def passed_over(device, patterns):
+    return any(pattern in device["device"] for pattern in patterns)
+
+
+def tightest(devices, vdd, patterns=()):
+    """The conducting device with the smallest VDS - VDSAT, and that margin; switches and the devices under the
+    passed-over instances are left out."""
+    judged = [device for device in conducting(devices) if not switch(device, vdd) and not passed_over(device, patterns)]
     if not judged:
         raise RecordError("no device carries current")
     worst = min(judged, key=margin)
@@ -116,6 +126,8 @@ def main(argv=None):
     parser.add_argument("tables", nargs="+", help="show tables, as STATE=FILE (for example dark=devices_dark.txt)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=None, help="supply, V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--pass-over", action="append", default=[], metavar="PATH",
+                        help="part of a device path whose devices switch by design and are not judged (repeatable)")
     arguments = parser.parse_args(argv)
     margins, drops = {}, {}
     try:
@@ -129,7 +141,12 @@ def main(argv=None):
             if not state or not name:
                 raise RecordError(f"{table!r} is not STATE=FILE")
             devices = read_devices(Path(arguments.folder) / name)
-            device, margin = tightest(devices, vdd)
+            device, margin = tightest(devices, vdd, arguments.pass_over)
+            if arguments.pass_over:
+                skipped = [each for each in devices if passed_over(each, arguments.pass_over)]
+                if not skipped:
+                    raise RecordError(f"no device lies under {', '.join(arguments.pass_over)}")
+                print(f"passed over {state}: {len(skipped)} devices under {', '.join(arguments.pass_over)}")
             margins[state] = margin
             drops[state] = max((abs(each["vds"]) for each in switches(devices, vdd)), default=0.0)
             print(f"tightest {state}: {device['device']} ({device['model']}) vds {device['vds']:.4f} V, vdsat {device['vdsat']:.4f} V")

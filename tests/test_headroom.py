@@ -93,3 +93,43 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     with pytest.raises(RecordError, match="no device"):
         headroom.read_devices(tmp_path / "empty.txt")
     assert headroom.main(["dark=none.txt", "--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_passed_over_by_part_of_the_path():
+    devices = headroom.read_devices(CASES / "show_table.txt")
+    skipped = [device["device"] for device in devices if headroom.passed_over(device, ["xtia.xamplif"])]
+    assert skipped == ["m.xcore.xtia.xamplif", "m.xcore.xtia.xamplif"]
+    assert not headroom.passed_over(devices[0], [])
+
+    # ngspice cuts the device names short, so a whole instance name can miss them
+    assert not any(headroom.passed_over(device, ["xtia.xamplifier"]) for device in devices)
+
+
+def test_tightest_leaves_out_passed_over_devices():
+    devices = headroom.read_devices(CASES / "show_table.txt")
+    device, margin = headroom.tightest(devices, VDD, ["xtia.xamplif"])
+    assert device["model"] == "xcore.xtia.xcancellat"
+    assert margin == pytest.approx(0.396 - 0.239, abs=1e-6)
+
+    device, margin = headroom.tightest(devices, VDD, ["xtia.xamplif", "xtia.xcancel"])
+    assert device["model"] == "xcore.xdriver.xm3:nsh"
+    assert margin == pytest.approx(0.416 - 0.233, abs=1e-6)
+
+    with pytest.raises(RecordError, match="no device carries current"):
+        headroom.tightest(devices, VDD, ["xcore"])
+
+
+def test_pass_over_on_the_command_line(tmp_path, capsys):
+    (tmp_path / "dark.txt").write_text((CASES / "show_table.txt").read_text())
+    common = ["dark=dark.txt", "--folder", str(tmp_path), "--vdd", str(VDD)]
+    assert headroom.main(common + ["--pass-over", "xtia.xamplif", "--pass-over", "xtia.xcancel"]) == 0
+    out = capsys.readouterr().out
+    assert "passed over dark: 3 devices under xtia.xamplif, xtia.xcancel" in out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["headroom_v"]) == pytest.approx(0.183, abs=1e-6)
+
+    # a path that names no device is an error, not a silent pass
+    assert headroom.main(common + ["--pass-over", "xlos.xq"]) == 1
+    captured = capsys.readouterr()
+    assert "passed over" not in captured.out
+    assert "headroom void: no device lies under xlos.xq" in captured.err

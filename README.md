@@ -7,7 +7,8 @@ shunt-feedback TIA sees a true differential signal and needs no dummy input. A t
 CML driver bring the data to full swing into 100 fF per side. An offset-cancellation loop integrates the limiter
 output and steers a degenerated current pair at the TIA inputs, which removes the average photocurrent and the offset
 of the chain. A constant-gm beta multiplier biases every tail, so gm tracks the poly load resistors over corners.
-A pin PD powers the receiver down to its leakage. A four-channel array of the same channel at a fiber ribbon's
+A pin PD powers the receiver down to its leakage, and an output LOS flags light that carries too little data, with
+an optional squelch of the outputs. A four-channel array of the same channel at a fiber ribbon's
 250 um pitch shares one bias core, powers each channel down on its own pin, and is signed off in a configuration of
 its own, with its package, rails and crosstalk.
 
@@ -17,9 +18,11 @@ its own, with its package, rails and crosstalk.
          +-------->|         |-->|     |-->|     |-->|     |-->|     |------>
                    |   tia   |   | la1 |   | la2 |   | la3 |   | cml |  OUTN
          +-------->|         |-->|     |-->|     |-->|     |-->|     |------>
-       [PD2]  INN  +----^----+   +-----+   +-----+   +--+--+   +-----+
-        VSS              | CANP, CANN                   | SENSP, SENSN
-                         +------ offset_integrator <----+
+       [PD2]  INN  +----^----+   +-----+   +--+--+   +--+--+   +--^--+
+        VSS              | CANP, CANN         |         | SENSP,   | SQ
+                         |                    +-> los_detector <-+--+--- SQUELCH
+                         |                        (LOS)     |
+                         +------ offset_integrator <--------+
    bias (beta multiplier and start-up) drives NBIAS into every tail
 ```
 
@@ -136,7 +139,7 @@ What is left is leakage.
 
 | Mode | PD | Supply current | Outputs |
 |---|---|---|---|
-| Active | low | 6.56 mA at tt | CML data |
+| Active | low | 7.33 mA at tt | CML data |
 | Power-down | high | leakage, 0.0028 uA at tt and at most 0.025 uA at any corner | both at VDD |
 
 When PD falls the start-up restarts the core, and the offset loop acquires the average light from an empty
@@ -154,6 +157,54 @@ switch is 8 um wide, under 1 kohm at ss_hot, because its drop lowers the cancell
 cancellation tail has the least headroom there.
 
 Every bench of a specification row, and the model bench, holds PD low.
+
+## Loss of signal and squelch
+
+LOS is a 1.8 V CMOS output, high while the light carries too little data to be received. It reads the data's
+amplitude at la2, after the offset loop has removed the average, because the loop's steering carries the whole
+chain's offset as well as the light (the offset bench reports it as dark_steering, on every sample) and no threshold
+on the average survives that spread.
+
+| Pin | Direction | Function |
+|---|---|---|
+| LOS | output | high: amplitude too low, loop unsettled, or PD high |
+| SQUELCH | input | high: OUTP is held below OUTN while LOS is high |
+
+circuits/los_detector.spice holds the flag. A small pre-amplifier (lvt pair, gain near 1.9, about 3 fF on each of
+la2's outputs) drives a source-coupled pair in weak inversion, whose common source follows the larger of its two
+gates, so it rectifies linearly once the two differ by about 70 mV. A 150 ns RC averages it (DETO). A replica of the
+pre-amplifier (four copies in parallel) and of the rectifier gets a DC input from a string of res_high_po units and
+gives the comparator its reference (REFF), so the threshold is a DC level at la2 whatever the rectifier's curve. The
+string carries NBIAS / RX, copied across RX by an OTA, because NBIAS holds 0.80 V to 0.82 V over the corners while
+VDD moves by 10 %. The comparator's own output picks the string's tap: 80 mV at la2 while the amplitude is good, 107 mV
+while it is not, so the de-assert level is 4/3 of the assert level. A window comparator on a 300 ns average of la3's
+output holds LOS high while the loop slews (light on, wake, an average beyond the steering range), because the loop's
+error clips la2 then. LOS falls only after its conditions have held for 0.6 us to 0.9 us and rises at once. DETO to
+DETI and la3's average to the window's inputs are break pins of receiver_core, tied in the receiver.
+
+With SQUELCH and LOS both high the driver's pair tail is switched off at its gate and a copy of the tail pulls OUTP
+down through a switch, so a dark channel sends a steady zero whatever la3 does. Squelch acts on the driver alone,
+because the loop senses la3. Every bench of a specification row and the model bench hold SQUELCH low. In power-down
+LOS is high, whatever SQUELCH is, and the flag draws leakage alone.
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+LOS_TABLE
+
+The assert and de-assert levels are the data's peak-to-peak amplitude with the supply ripple on. los_levels takes
+each sample's detector transfer from ramps of a test current of both signs with the loop held at its closed-loop
+state at 8 uA, averaged over the two signs, and the comparator's trip levels from ramps of its own input (a .dc sweep
+loses the comparator's state under the simulator's compatibility mode). los_waveform runs PRBS7 with the ripple at
+each corner in the dark and at 0.5 uA and 2 uA, and its average's difference from the DC transfer corrects every
+sample's reading. The corrections sit in benches/los_correction.csv, rebuilt by `make los-correction`, and the row
+los_correction_current fails when they no longer match a fresh run. The hysteresis is the ratio of the two levels on
+the DC transfer.
+
+The levels miss on some mismatch samples. The gain from the input to la2 spreads 1.71 to 1 over the locked corners,
+the ripple reads as about 0.5 uA of data in the dark, and 2 uA of PRBS7 reads about 0.85 of a DC level, so a
+threshold fixed at la2 leaves only some 6 % on each side, while the dark reading and the trip levels each spread about
+8 mV sigma over 20 samples. Both rows stand in signoff/pending with their figures, and doc/design_notes.md records the
+three attempts.
 
 ## The four-channel array
 
@@ -186,6 +237,8 @@ their own (channel_bias), which also holds the channel's power-down steering.
 | OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
 | DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
 | PDk | input | 1.8 V CMOS, high to power channel k down |
+| LOSk | output | 1.8 V CMOS, channel k's loss-of-signal flag (its benches run on the single receiver only) |
+| SQUELCH | input | 1.8 V CMOS, squelch for every channel, each gated by its own LOS |
 
 A downed channel steers its branch current into a dummy diode to its own VSS (channel_bias) and clamps its NBIAS,
 so the branch PMOS keeps its drain voltage and stays saturated, and the core's shared gate never sees the change.
@@ -289,6 +342,7 @@ every configuration at SIGNOFF PASS and no run near its time-out.
 | `make plots` | redraws the pictures in doc/ from the last sign-off run (matplotlib) |
 | `make datasheet` | the pictures, then doc/datasheet.md from the last sign-off run and the eye-long record |
 | `make stimulus` | rewrites the generated stimulus files in benches/stimulus |
+| `make los-correction` | rewrites benches/los_correction.csv from the los_waveform bench at the four locked corners, about 3 minutes of one core each |
 
 ## Blocks
 
@@ -297,12 +351,13 @@ every configuration at SIGNOFF PASS and no run near its time-out.
 | circuits/bias.spice | VDD VSS NBIAS PD | beta multiplier on res_high_po with a cascode, self-disabling start-up, 25 uA per 4 um of tail width, power-down clamps | 0.15 mA |
 | circuits/tia.spice | VDD VSS INP INN OUTP OUTN FBP FBN CMO CMI CANP CANN NBIAS PD | lvt pair with lvt cascodes and PMOS loads, RF = 7.35 kohm, common-mode amplifier at 0.7 of VDD with its reference string's power-down switch, degenerated lvt cancellation pair with PMOS sources that return its common-mode current (drawn) | 2.3 mA |
 | circuits/la_stage.spice | VDD VSS INP INN OUTP OUTN NBIAS | lvt pair with 1 kohm res_high_po loads, 12 dB and 3 GHz loaded | 0.8 mA |
-| circuits/limiting_amp.spice | VDD VSS INP INN OUTP OUTN NBIAS | three la_stage in cascade | 2.4 mA |
-| circuits/cml_driver.spice | VDD VSS INP INN OUTP OUTN NBIAS | lvt pair with 200 ohm loads into 100 fF | 1.5 mA |
+| circuits/limiting_amp.spice | VDD VSS INP INN OUTP OUTN LA2P LA2N NBIAS | three la_stage in cascade, la2's outputs brought out for the flag | 2.4 mA |
+| circuits/cml_driver.spice | VDD VSS INP INN OUTP OUTN SQ NBIAS | lvt pair with 200 ohm loads into 100 fF; squelch turns the pair's tail off and pulls OUTP down with a copy of it | 1.5 mA |
+| circuits/los_detector.spice | VDD VSS LA2P LA2N SENSP SENSN DETO DETI AVGOP AVGON AVGIP AVGIN SQUELCH LOS SQ NBIAS PD | pre-amplifier and weak-inversion rectifier on la2 with a 150 ns average, replica with the NBIAS-referred threshold, comparator whose output picks the hysteresis tap, window comparator on la3's average, de-assert delay, squelch gate | 0.77 mA |
 | circuits/offset_integrator.spice | VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS PD | 1.4 Mohm arms, 5 pF per side, two-stage Miller OTA (DC gain above 380) with its own common-mode loop, 14 kohm and 1 pF output filter, reference string with its power-down switch | 0.09 mA |
-| circuits/receiver.spice | VDD VSS INP INN OUTP OUTN PD | top level and receiver_core, with wire loads between the blocks | 6.56 mA |
+| circuits/receiver.spice | VDD VSS INP INN OUTP OUTN PD SQUELCH LOS | top level and receiver_core, with wire loads between the blocks | 7.33 mA |
 | circuits/shared_bias.spice | VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 PD0 PD1 PD2 PD3 | the bias core and start-up of bias.spice with four PMOS branches of 95 uA, enabled while any PD pin is low (array) | 0.43 mA |
-| circuits/channel.spice | VDD VSS INP INN OUTP OUTN IBIAS PD | the receiver's chain with wire loads on channel_bias, a local NBIAS diode and 4 pF bypass with the power-down steering into a dummy diode (array) | 6.1 mA |
+| circuits/channel.spice | VDD VSS INP INN OUTP OUTN IBIAS PD SQUELCH LOS | the receiver's chain with wire loads on channel_bias, a local NBIAS diode and 4 pF bypass with the power-down steering into a dummy diode (array) | 6.1 mA |
 | circuits/receiver_array.spice | see the pin table above | four channels, shared_bias, bias wires and neighbour coupling, and array_supply (rails and damped decoupling) | 24.8 mA |
 
 The TIA and integrator bring the break nets of their loops out as pins (FBP, FBN, CMO, CMI), which receiver.spice
@@ -323,13 +378,16 @@ doc/design_review.rst keeps the findings of the design reviews with the run that
 | benches/eye_1g25.spice | eye_height_mv (and the same others) at 1.25 Gb/s | 4 corners |
 | benches/ac.spice | zt_min_dbohm, bw_mhz, noise_na, zt_2m_drop_db | 4 corners |
 | benches/supply.spice | ripple_ua, worse of dark and 8 uA lit | 4 corners |
-| benches/offset.spice | residual_offset_ua, open_loop_offset_ua, headroom_v, steered_fraction, ota_gain | 20 samples at 4 corners |
+| benches/offset.spice | residual_offset_ua, open_loop_offset_ua, headroom_v, steered_fraction, ota_gain, dark_steering_ua | 20 samples at 4 corners |
 | benches/stability.spice | tia_pm_deg, tia_cm_pm_deg, loop_pm_deg, loop_fc_mhz | 4 corners |
 | benches/startup.spice | startup_us, with the conducting-state checks | 1 us and 1 ms ramps at 4 corners |
 | benches/powerup.spice | powerup_us: 1 us ramp with light, data and ripple on, 10 us, open for at least the last 4,000 bits | 4 corners |
 | benches/acquire.spice | acquire_us, crossing_skew_ui of the last 1,000 bits, loop_tau_us: light steps on with data, 12 us | 4 corners |
 | benches/slow_ramp.spice | slow_ramp_error_ua: 1 ms ramp with steady light | 4 corners |
-| benches/power_down.spice | pd_supply_ua, pd_output_mv: PD high, dark | 4 corners |
+| benches/power_down.spice | pd_supply_ua, pd_output_mv, pd_los_drop_mv: PD high, dark, the worse of SQUELCH low and high | 4 corners |
+| benches/los_levels.spice | los_assert_ua, los_deassert_ua, los_hysteresis and their margins: ramps with the loop held at 8 uA (benches/los_ramps.spice) | 20 samples at 4 corners |
+| benches/los_waveform.spice | los_correction_change_mv: the flag's average under PRBS7 with ripple against its DC transfer, and the committed corrections | 4 corners |
+| benches/los_step.spice | los_assert_us, los_deassert_us, los_light_on_low_ns, los_squelch_depth_mv: light and data stepping, SQUELCH high, 16.5 us | 4 corners |
 | benches/wake.spice | wake_us: PD falls with light, data and ripple on, 10 us, open for at least the last 4,000 bits | 4 corners |
 | benches/tia_ac.spice (tia.toml) | zt_min_dbohm at the TIA's outputs, detectors at its inputs, la1 as its load | 4 corners, TIA extracted |
 | misty_lens/capacitance.py (tia.toml) | input and output capacitance mismatch of the extracted TIA | once |
@@ -361,7 +419,8 @@ table (`show`) after each operating point, and misty_lens/headroom.py takes the 
 device that carries 2 uA or more and is neither diode-connected nor a switch that is on. Steering comes from the cancellation pair's
 degeneration voltages.
 
-Six planted faults check that the checks catch real slips: crossed integrator input arms must fail the offset
+Seven planted faults check that the checks catch real slips. The loss-of-signal comparator's tap taken from the
+wrong output must fail the hysteresis row, and crossed integrator input arms must fail the offset
 loop's phase margin, swapped terminals on the bias start-up device must fail the start-up row, the start-up's
 pull-up gate left on VSS instead of PD must fail the power-down leakage row (it draws about 1 uA, under the 2 uA of
 the power-down row, so the project holds the power-down current to 0.2 uA at every corner, where only leakage fits), integrating
@@ -415,8 +474,8 @@ transistor eye-long record and with the acquire bench.
 
 ## Not built yet
 
-Only the TIA is drawn. The limiter, driver, integrator and both bias cells, the channel tile and the array are
-judged on their schematics with estimated wiring, and the macro has no loss-of-signal flag or squelch yet. Each of
-these stands in signoff/pending.
+Only the TIA is drawn. The limiter, driver, integrator, loss-of-signal detector and both bias cells, the channel tile
+and the array are judged on their schematics with estimated wiring. The array's channels carry LOS and SQUELCH, but
+the loss-of-signal benches run on the single receiver only. Each of these stands in signoff/pending.
 signoff/pending lists the crossings outside the locked corners where the headroom rule or the offset loop's
 crossover is not met.

@@ -23,9 +23,11 @@ constant-gm beta multiplier biases every tail, so gm tracks the poly load resist
          +-------->|         |-->|     |-->|     |-->|     |-->|     |------>
                    |   tia   |   | la1 |   | la2 |   | la3 |   | cml |  OUTN
          +-------->|         |-->|     |-->|     |-->|     |-->|     |------>
-       [PD2]  INN  +----^----+   +-----+   +-----+   +--+--+   +-----+
-        VSS              | CANP, CANN                   | SENSP, SENSN
-                         +------ offset_integrator <----+
+       [PD2]  INN  +----^----+   +-----+   +--+--+   +--+--+   +--^--+
+        VSS              | CANP, CANN         |         | SENSP,   | SQ
+                         |                    +-> los_detector <-+--+--- SQUELCH
+                         |                        (LOS)     |
+                         +------ offset_integrator <--------+
    bias (beta multiplier and start-up) drives NBIAS into every tail
 ```
 
@@ -40,6 +42,8 @@ constant-gm beta multiplier biases every tail, so gm tracks the poly load resist
 | OUTP | output | CML, 200 ohm loads to VDD, drives 100 fF |
 | OUTN | output | CML, complement of OUTP |
 | PD | input | 1.8 V CMOS, high for power-down |
+| LOS | output | 1.8 V CMOS, high while the data's amplitude is too low, the offset loop is unsettled, or PD is high |
+| SQUELCH | input | 1.8 V CMOS, high to hold OUTP below OUTN while LOS is high |
 
 ## Power-down
 
@@ -55,7 +59,25 @@ down. The eye is open within the wake-up time of the performance table, with the
 | Mode | PD | Supply current | Outputs |
 |---|---|---|---|
 | Active | low | as in the performance table | CML data |
-| Power-down | high | leakage (power_down_current, power_down_leakage) | both at VDD |
+| Power-down | high | leakage (power_down_current, power_down_leakage), with SQUELCH low or high | both at VDD, LOS high |
+
+## Loss of signal and squelch
+
+LOS reads the amplitude of the data at the second limiter stage, where the offset loop has already removed the
+average light. A pre-amplifier and a full-wave rectifier in weak inversion feed a 150 ns average, which a comparator
+holds against a replica of the same path driven by a DC level at la2: about 80 mV while the amplitude is good and
+107 mV while it is not, set by a ratio of resistors times the bias voltage NBIAS, so the threshold does not follow
+VDD. In photocurrent the levels follow the gain from the input to la2, which spreads 1.71 to 1 over the corners, so
+LOS asserts near 0.6 uA peak-to-peak at 1.71 V and slow corners and near 1.3 uA at ff_cold. A window comparator on
+la3's average holds LOS high while the offset loop slews, after the light comes on or the fiber is pulled. LOS rises
+at once and falls only after its conditions have held for 0.6 us to 0.9 us. In power-down LOS is high.
+
+With SQUELCH high and LOS high the driver's pair is switched off and OUTP is pulled a full swing below OUTN, so a dark
+channel sends a steady zero. SQUELCH low leaves the outputs alone; every figure of the performance table is taken
+with SQUELCH low.
+
+The rows for LOS are in the performance table (los_ names). The assert and de-assert levels miss on some mismatch
+samples, and the open items below give their figures.
 
 ## Operating conditions
 
@@ -139,6 +161,8 @@ carries 25 pF of MIM decoupling behind 34 ohm of poly.
 | OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
 | DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
 | PDk | input | 1.8 V CMOS, high to power channel k down |
+| LOSk | output | 1.8 V CMOS, channel k's loss-of-signal flag (its benches run on the single receiver only) |
+| SQUELCH | input | 1.8 V CMOS, squelch for every channel, each gated by its own LOS |
 
 A downed channel steers its branch current from the shared core into a dummy diode to its own VSS and clamps its
 NBIAS, so the branch stays saturated and the core's shared gate never sees the change. The other channels keep
@@ -238,11 +262,12 @@ These figures come from `make input-range`, with the TIA extracted and the other
   microseconds after power-up or a change of light before the eye opens.
 - The loop is AC coupling with its corner below 1 MHz, so the data must be DC balanced. PRBS7 and PRBS15, with runs
   of up to 15 equal bits, are tested. Longer runs and unbalanced codes are not.
-- There is no loss-of-signal detection and no output squelch.
+- LOS reads the data's amplitude over PRBS7 at 1 Gb/s. Its average is 150 ns, so its levels depend on the data's
+  transition density, and they are not checked on other rates or codes.
 - The macro does not bias or protect its detectors, and its inputs expect the two-detector arrangement above. One
   detector alone leaves the TIA's inputs unbalanced.
-- Only the TIA is drawn. The bias, limiter, driver and integrator, and the array's bias core, tiles and wiring,
-  are judged on their schematics with estimated wire loads.
+- Only the TIA is drawn. The bias, limiter, driver, integrator and loss-of-signal detector, and the array's bias
+  core, tiles and wiring, are judged on their schematics with estimated wire loads.
 
 ## Open items
 

@@ -241,6 +241,57 @@ ngspice on the kit's corners unless an entry says otherwise.
   within 50 mV of the far rail, counted from its body's rail, with at most 50 mV across it, and prints the largest
   such drop as switch_drop_mv (about 2 mV at ss_hot with W = 8 um).
 
+## Loss of signal
+
+- **Threshold spread too wide for the rows (three attempts).** The flag's threshold is a DC level at la2 set by a
+  replica of the detector, and the gain from the input to la2 spreads 1.71 to 1 over the locked corners (254 kohm at
+  ss_hot, 148 kohm at ff_cold, from a DC sweep with the loop held). The ripple reads as about 0.5 uA peak-to-peak and
+  0.5 uA of data with it as about 0.64 uA, and 2 uA of PRBS7 reads about 0.85 of a DC level of the same amplitude,
+  so a threshold fixed at la2 with a de-assert 4/3 of the assert level fits the rows with some 6 % to spare on each
+  side before any mismatch. Attempt 1 took the reference from a VDD string and built the replica with a pair of 16
+  times the area at the main pair's W/L: the replica's gain ran 8 % to 18 % above the main stage's (different
+  channel lengths in moderate inversion) and the 1.71 V corners lowered the threshold where the gain is highest, so
+  the assert levels spread 2.3 to 1 over the corners. Attempt 2 gave the replica the main pair's own devices: the
+  gains then agree within 1 %, but the replica's input offset read as 18 % sigma of the threshold on 8 samples.
+  Attempt 3 is the design: four copies of the main stage in parallel for the replica, the threshold as a ratio of
+  resistors times NBIAS (an OTA copies NBIAS across RX), and the replica's common level tracking la2's. Its nominal
+  assert levels spread as the gain does, and on 20 samples the dark reading and the trip levels each spread about
+  8 mV sigma (0.15 uA to 0.2 uA of input), so some samples at ss_hot and ss_cold assert below 0.5 uA and some at
+  ff_cold de-assert above 2 uA (figures in doc/datasheet.md). The dark reading's spread did not move when the stages'
+  tails and loads were made four times larger. The two stages' input pairs (the main one small, because it loads
+  la2) are what remains: the rectifier reads the main pair's offset in the dark, and the replica's offset adds to the
+  threshold. The rows stay open in signoff/pending.
+- **DC sweeps lose the comparator's state.** Under the compatibility mode that the sign-off gives ngspice
+  (ngbehavior=hsa) every point of a .dc sweep fell back to gmin stepping, on the receiver without the flag as well, and
+  the comparator landed on either side of its hysteresis: both sweep directions tripped at the same level. The
+  los_levels bench ramps the test current and the comparator's input in one transient instead (3.8 us, about 10 s
+  of one core), which keeps the state.
+- **Replica's level pulled by the comparator.** With 300 kohm into the replica's average, the comparator's gate
+  capacitance carried the input ramp's movement of its tail node into it and moved it 9 mV, so the rising trip read
+  15 mV high. The replica's level now has 30 kohm and 1 pF.
+- **Window comparator undecided at ss_cold.** Its mirror diode was an nfet's partner, pfet_01v8, which needs 1.3 V
+  of VSG at ss and 0 C. The pair's plain side went into triode, both sides carried the same current, and the output
+  sat at the inverter's threshold, so LOS stayed high whatever the amplitude. The mirror is lvt now.
+- **Headroom of the reference's OTA.** The first OTA (NMOS pair on NBIAS, NMOS follower into RX) left its tail and
+  its mirror with 0.03 V to 0.06 V over VDSAT, because its inputs sit at 0.8 V and the follower's source 0.8 V above
+  its body. It is now a PMOS pair in weak inversion driving a PMOS pass device from the string's bottom, with 0.11 V
+  or more at every corner. The amplitude comparator is PMOS-input for the same reason.
+- **Squelch lost to la3.** A switch from OUTP into the driver's tail, at a third of the pair's width, shares the tail
+  with the pair. While the loop slews la3 drives the pair's gate to VDD as well, so the pair kept most of the current
+  and OUTP sat 143 mV above OUTN at tt. Squelch now turns the pair's tail off at its gate and pulls OUTP down with a
+  copy of the tail through the switch: 246 mV to 303 mV below OUTN.
+- **LOS glitched low twice while the loop slewed.** When the light came on without data, la2 read as full amplitude
+  some 30 ns before the window's average saw la3 move, and at the end of the slew the window released while the
+  detector's average was still falling (300 ns low). LOS now falls only after the conditions have held for 0.6 us to
+  0.9 us (a capacitor filled by a weak PMOS), and rises at once.
+- **Numeric overflow in one sample.** res_xhigh_po's body carries a voltage coefficient with a square, which
+  overflowed during one sample's Newton iterations at ff_cold. The flag's filters use res_high_po.
+- **Power-down current through the flag.** The first power-down run drew 82 uA: the rectifiers' gates sit at VDD in
+  power-down, and the average's clamp to VSS drew their current, and each window comparator's output clamp to VSS drew
+  its pair's current from the mirror clamp. A later clamp of the OTA's output to VDD fed the OTA's pair backwards
+  (118 uA). The rectifiers' drains now hang from a power-down switch, the window's clamps are both at VDD, the OTA's
+  output goes to VSS and the string's supply has a switch: 5.7 nA at tt.
+
 ## Stability bench
 
 - **TIA differential margin read 0.** With the offset loop closed, the TIA's return ratio at its break is nulled
