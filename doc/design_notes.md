@@ -289,10 +289,10 @@ ngspice on the kit's corners unless an entry says otherwise.
 - **Sign-off CPU time.** The flag's 79 transistors nearly double the receiver's 101, and every transient of the
   receiver took about twice as long (the eye bench at tt: 17 s without the flag, 43 s with it, on this machine).
   make check went from 80 to 100 CPU minutes to 292, over the project's 180. KLU in place of ngspice's default
-  solver gives the same eye figures about 15 % faster and now runs the receiver's configuration; in the array's it
-  left the eye deck's operating point at ff_cold converged only as a transient one, which the judge refuses, so the
-  array keeps the default solver. los_step's record went from 16.5 us under a 200 ps bound to 14.5 us under 500 ps.
-  The bound stays open in signoff/pending.
+  solver gave the same eye figures about 15 % faster, but ngspice runs no .noise analysis with KLU (the ac bench and
+  the model bench lost their figures) and the array eye deck's operating point at ff_cold then converged only as a
+  transient one, which its judge refuses, so both configurations keep the default solver. los_step's record went
+  from 16.5 us under a 200 ps bound to 14.5 us under 500 ps. The bound stays open in signoff/pending.
 - **Power-down current through the flag.** The first power-down run drew 82 uA: the rectifiers' gates sit at VDD in
   power-down, and the average's clamp to VSS drew their current, and each window comparator's output clamp to VSS drew
   its pair's current from the mirror clamp. A later clamp of the OTA's output to VDD fed the OTA's pair backwards
