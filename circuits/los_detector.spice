@@ -46,9 +46,9 @@ XM11 RECT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=
 XM12 RVDD RAP RREF VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XM13 RVDD RAN RREF VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XM14 RREF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* power-down switch on the rectifiers' drains, under 10 mV at 50 uA when on; open, it keeps the average's clamp
+* power-down switch on the rectifiers' drains, about 10 mV at 50 uA when on; open, it keeps the average's clamp
 * below from drawing current through the rectifier, whose gates sit at VDD in power-down
-XM62 RVDD PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM62 RVDD PD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * averages
 * 150 kohm and 1 pF, 150 ns: smooths the pattern and the supply ripple (100 MHz by 40 dB), far shorter than the
@@ -79,7 +79,7 @@ Xq VDD VSS DETI REFF AOK AOKB CTAIL PD PDB los_comparator
 * level, so the replica's inputs straddle it: 3.3 kohm, and the string's 4 uA adds 13 mV.
 XR9 RIPS RIP VSS sky130_fd_pr__res_high_po W=4 L=40.7
 * power-down switch, about 10 mV at 104 uA; open, it leaves the string and the pass device below without supply
-XM76 RIPS PD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM76 RIPS PD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=65.16 ps=65.16
 XM24 RIP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * units of 6.67 kohm (W 1, L 20.3)
 XR10 RIP TAP1 VSS sky130_fd_pr__res_high_po W=1 L=20.3
