@@ -43,41 +43,44 @@ clean-clone CI run described under "Getting started".
 | Eye width, 1 Gb/s PRBS7, 250 mV slice, with supply ripple | at least 0.6 UI | 0.865 UI | ss_hot | eye | extracted |
 | Eye width at tt alone | at least 0.6 UI | 0.880 UI | tt | eye | extracted |
 | Transimpedance, 2 MHz to 200 MHz, loop closed | at least 78 dBOhm | 117.5 dBOhm | ff_cold | ac | extracted |
-| Upper -3 dB bandwidth | at least 600 MHz | 706 MHz | ss_hot | ac | extracted |
+| Upper -3 dB bandwidth | at least 600 MHz | 700 MHz | ss_hot | ac | extracted |
 | Input noise, 1 MHz to 1 GHz, from .noise | at most 250 nA | 83.6 nA | ss_hot | ac | extracted |
 | Supply ripple (20 mV at 100 MHz) referred to the input, worse of dark and lit | at most 1 uA | 0.364 uA | ff_cold | supply | extracted |
 | Residual input offset, dark, 20 samples a corner | at most 0.3 uA | 0.015 uA | ff_cold | offset | extracted |
 | Open-loop offset spread (reported) | none | 0.365 uA sigma | ff_cold | offset | extracted |
-| Supply current | at most 13 mA | 6.56 mA | tt | eye | extracted |
+| Supply current | at most 13 mA | 7.33 mA | tt | eye | extracted |
 | TIA differential phase margin | at least 45 deg | 63.8 deg | ss_cold | stability | extracted |
-| TIA common-mode phase margin | at least 45 deg | 87.1 deg | ss_cold | stability | extracted |
-| Offset loop phase margin (lower of the loop and the integrator's common-mode loop) | at least 45 deg | 81.3 deg | ss_cold | stability | extracted |
+| TIA common-mode phase margin | at least 45 deg | 86.7 deg | ss_cold | stability | extracted |
+| Offset loop phase margin (lower of the loop and the integrator's common-mode loop) | at least 45 deg | 81.2 deg | ss_cold | stability | extracted |
 | Bias start-up after VDD reaches 1.71 V, 1 us and 1 ms ramps | at most 10 us | 0.90 us | ss_hot, 1 us | startup | extracted |
 | TIA transimpedance at its own outputs, extracted, loaded by la1 | at least 78 dBOhm | 80.7 dBOhm | ff_cold | tia_ac (tia.toml) | extracted |
-| Eye height at 1.25 Gb/s (stretch) | at least 150 mV | 501 mV | ss_cold | eye_1g25 | extracted |
+| Eye height at 1.25 Gb/s (stretch) | at least 150 mV | 505 mV | ss_cold | eye_1g25 | extracted |
 | Noise (stretch) | at most 150 nA | 83.6 nA | ss_hot | ac | extracted |
-| Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.860 UI | sample 4 | eye | extracted |
-| Rising minus falling crossing (project) | within 0.03 UI | 0.003 UI | ss_cold | eye | extracted |
-| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.93 us | ss_cold | powerup | extracted |
-| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.41 us | ss_cold | acquire | extracted |
+| Eye width on 20 mismatch samples at ss_hot (project) | at least 0.6 UI | 0.855 UI | sample 1 | eye | extracted |
+| Rising minus falling crossing (project) | within 0.03 UI | 0.002 UI | ss_cold | eye | extracted |
+| Power-up, VDD reaching 1.71 V to an open eye in every later window (project) | at most 10 us | 3.94 us | ss_cold | powerup | extracted |
+| Acquisition, light on to an open eye in every later window (project) | at most 10 us | 3.42 us | ss_cold | acquire | extracted |
 | Crossing skew of the last 1,000 bits after acquisition (project) | within 0.03 UI | 0.011 UI | tt | acquire | extracted |
 | Loop state after a 1 ms ramp, against its operating point (project) | at most 0.02 uA | 1.6e-6 uA | ss_hot | slow_ramp | extracted |
 | Offset loop time constant under data (project, reported) | none | 0.68 us to 3.50 us | ff_cold, ss_cold | acquire | extracted |
-| Smallest VDS minus VDSAT, every conducting device, dark and lit, 20 samples (project) | at least 0.1 V | 0.108 V | ss_hot | offset | extracted |
-| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 395 | ss_cold | offset | extracted |
-| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.53 | ss_cold | offset | extracted |
+| Smallest VDS minus VDSAT, every conducting device but the flag's comparators and logic, dark and lit, 20 samples (project) | at least 0.1 V | 0.108 V | ss_cold | offset | extracted |
+| Integrator OTA DC gain, lit, 20 samples (project) | at least 200 | 391 | ss_cold | offset | extracted |
+| Steered share of the cancellation half-tail at 8 uA (project) | at most 0.8 | 0.54 | ss_cold | offset | extracted |
 | Offset loop crossover, small signal (project) | 0.2 MHz to 1 MHz | 0.61 to 0.76 MHz | ss_hot, tt | stability | extracted |
-| Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.59 dB | ss_cold | ac | extracted |
-| Model bandwidth against the transistors' at the same corner | at most 10 % | 0.11 % | tt | model | model |
+| Zt at 20 MHz minus Zt at 2 MHz (project) | within 1 dB | -0.60 dB | ss_cold | ac | extracted |
+| Model bandwidth against the transistors' at the same corner | at most 10 % | 0.13 % | tt | model | model |
 | Eye width, 1 Gb/s PRBS15, one whole period after settling, with supply ripple | at least 0.6 UI | 0.795 UI | ss_hot | model | model |
 | Baseline wander at the limiter input, PRBS15 (reported) | none | 5.5 mV | ff_cold | model | model |
-| Supply current with PD high, dark (project) | at most 2 uA | 0.0028 uA | tt | power_down | extracted |
-| Supply current with PD high at every corner, leakage alone (project) | at most 0.2 uA | 0.025 uA | ss_hot | power_down | extracted |
+| Supply current with PD high, dark, SQUELCH low and high (project) | at most 2 uA | 0.0083 uA | tt | power_down | extracted |
+| Supply current with PD high at every corner, leakage alone (project) | at most 0.2 uA | 0.059 uA | ss_hot | power_down | extracted |
 | OUTP - OUTN with PD high (project) | within 10 mV | 0 mV | every corner | power_down | extracted |
-| Wake-up, PD falling to an open eye in every later window, light, data and ripple on (project) | at most 10 us | 5.19 us | ss_cold | wake | extracted |
-| Drop across a power-down switch that is on, 20 samples (project, reported) | none | 2.09 mV | ss_cold | offset | extracted |
-| Model eye on the bits of the transistor eye-long run (project, stretch) | at least 0.6 UI | 0.795 UI | ss_hot | model_compare | model |
-| Model acquisition after the acquire bench's light step (project, stretch) | at most 10 us | 3.63 us | ss_cold | model_compare | model |
+| Wake-up, PD falling to an open eye in every later window, light, data and ripple on (project) | at most 10 us | 5.22 us | ss_cold | wake | extracted |
+| VDD minus LOS with PD high, SQUELCH low and high (project) | at most 50 mV | 0.00002 mV | ss_hot | power_down | extracted |
+| Loss of signal: assert and de-assert times, squelch, levels and hysteresis (project) | see "Loss of signal and squelch" | the levels miss on some samples | | los_step, los_levels | extracted |
+| Dark steering of the offset loop, 20 samples (project, reported) | none | -0.60 uA to 0.92 uA | | offset | extracted |
+| Drop across a power-down switch that is on, 20 samples (project, reported) | none | 11.3 mV | | offset | extracted |
+| Model eye on the bits of the transistor eye-long run (project, stretch) | at least 0.6 UI | 0.790 UI | ss_hot | model_compare | model |
+| Model acquisition after the acquire bench's light step (project, stretch) | at most 10 us | 3.66 us | ss_cold | model_compare | model |
 | INP against INN and OUTP against OUTN capacitance, extracted TIA (project) | within 1 % | 0.31 %, 0.19 % | | tia_caps (tia.toml) | extracted |
 
 The open-loop offset spread reads 0.26 uA to 0.37 uA sigma on the merged extraction, where Magic's finger-by-finger
@@ -93,7 +96,7 @@ The transient eye has no device noise, because ngspice devices are silent in tra
 
 Runs outside CI are recorded with the command that made them, failures too. doc/eye_long.md holds the PRBS15
 transistor eye across the pattern's wrap at the four locked corners (`make eye-long`: 0.785 UI at ss_hot and
--0.026 UI of skew at tt, TIA extracted), and shows that the skew is the offset loop following the local density of
+-0.026 UI of skew at tt, TIA extracted, recorded before the loss-of-signal flag loaded la2), and shows that the skew is the offset loop following the local density of
 ones. doc/input_range.md holds the light over which the eye stays open (`make input-range`: up to 16 uA of average and
 down to 1.35 uA peak-to-peak per detector, worst corner) and the detectors' DC bias.
 doc/crossed_corners.md holds every short bench at eight crossings of the specification's ranges (`make
@@ -140,7 +143,7 @@ What is left is leakage.
 | Mode | PD | Supply current | Outputs |
 |---|---|---|---|
 | Active | low | 7.33 mA at tt | CML data |
-| Power-down | high | leakage, 0.0028 uA at tt and at most 0.025 uA at any corner | both at VDD |
+| Power-down | high | leakage, 0.0083 uA at tt and at most 0.059 uA at any corner | both at VDD, LOS high |
 
 When PD falls the start-up restarts the core, and the offset loop acquires the average light from an empty
 integrator, whose differential state decays through its common-mode sense resistors while the receiver is down.
@@ -189,7 +192,15 @@ LOS is high, whatever SQUELCH is, and the flag draws leakage alone.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-LOS_TABLE
+| LOS asserts after the fiber is pulled, or after the data stops with the average kept | at most 10 us | 0.575 us at ss_hot | los_step |
+| LOS de-asserts after data starts under steady light, loop settled | at most 10 us | 1.06 us at ss_hot | los_step |
+| Time LOS spends low while the light comes on without data | 0 ns | 0 ns at tt | los_step |
+| Squelched output, OUTN - OUTP | at least 125 mV | 246 mV at ss_cold | los_step |
+| Assert level, 20 samples a corner | at least 0.5 uA | 0 to 1.84 uA (worst 0 at ss_hot sample 20) | los_levels |
+| De-assert level, 20 samples a corner | at most 2 uA | 0.665 to 2.31 uA (worst 2.31 at ff_cold sample 2) | los_levels |
+| Hysteresis, 20 samples a corner | at least 1.26 | 1.28 to 1.9 (worst 1.28 at ff_cold sample 2) | los_levels |
+| VDD - LOS in power-down, SQUELCH low and high | at most 50 mV | 2.04e-05 mV at ss_hot | power_down |
+| Dark steering, 20 samples a corner (reported) | none | -0.598 uA to 0.918 uA | offset |
 
 The assert and de-assert levels are the data's peak-to-peak amplitude with the supply ripple on. los_levels takes
 each sample's detector transfer from ramps of a test current of both signs with the loop held at its closed-loop
@@ -267,24 +278,24 @@ array. doc/datasheet.md gives every row with its minimum, typical and maximum.
 
 | Figure | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Lowest eye width of the four channels, 1 Gb/s PRBS7, three aggressors, ripple at the source | at least 0.6 UI | 0.78 UI | ss_hot | array_eye |
-| Lowest eye width at tt alone | at least 0.6 UI | 0.815 UI | tt | array_eye |
-| Lowest eye width, aggressors 0.25, 0.5 and 0.75 UI late (project) | at least 0.6 UI | 0.775 UI | ss_hot, 0.75 UI | array_eye_aggressors |
+| Lowest eye width of the four channels, 1 Gb/s PRBS7, three aggressors, ripple at the source | at least 0.6 UI | 0.79 UI | ss_hot | array_eye |
+| Lowest eye width at tt alone | at least 0.6 UI | 0.82 UI | tt | array_eye |
+| Lowest eye width, aggressors 0.25, 0.5 and 0.75 UI late (project) | at least 0.6 UI | 0.785 UI | ss_hot, 0.75 UI | array_eye_aggressors |
 | Lowest eye width of the live channels, channel 2's PD raised at the start of the window (project) | at least 0.6 UI | 0.80 UI | ss_hot | array_eye_aggressors |
-| Move of a live channel's loop state after channel 2 goes down (project, reported) | none | 0.014 uA | ss_hot | array_eye_aggressors |
-| Eye penalty against the single receiver in the same run (project, reported) | none | 0.08 UI | ss_hot | array_eye |
-| Crosstalk, worst pair, 1 MHz to 3 GHz (reported; project limit) | at most -40 dB | -56.3 dB | ss_cold | array_crosstalk |
-| Rail impedance seen from a tile, 1 MHz to 3 GHz (project, reported) | none | 9.0 ohm | ss_hot | array_crosstalk |
-| Fall of the rail impedance after its largest value (project) | at most 3 dB | 1.4 dB | ff_cold | array_crosstalk |
-| Shared bias start-up, every branch within 5 %, 1 us and 1 ms ramps | at most 10 us | 2.65 us | ss_hot, 1 us | array_startup |
+| Move of a live channel's loop state after channel 2 goes down (project, reported) | none | 0.013 uA | ss_hot | array_eye_aggressors |
+| Eye penalty against the single receiver in the same run (project, reported) | none | 0.07 UI | ss_hot | array_eye |
+| Crosstalk, worst pair, 1 MHz to 3 GHz (reported; project limit) | at most -40 dB | -56.2 dB | ss_cold | array_crosstalk |
+| Rail impedance seen from a tile, 1 MHz to 3 GHz (project, reported) | none | 8.7 ohm | ss_hot | array_crosstalk |
+| Fall of the rail impedance after its largest value (project) | at most 3 dB | 2.2 dB | ss_hot | array_crosstalk |
+| Shared bias start-up, every branch within 5 %, 1 us and 1 ms ramps | at most 10 us | 2.66 us | ss_hot, 1 us | array_startup |
 | Branch spread against the mean of the four, 20 samples a corner (project) | at most 5 % | 0.82 % | ss_cold | array_startup |
-| Smallest VDS minus VDSAT, every channel, dark and lit, 20 samples (project) | at least 0.1 V | 0.119 V | ss_hot | array_offset |
-| Drop across a switch that is on (steering and string switches), 20 samples (project, reported) | none | 14.2 mV | ss_hot | array_offset |
-| Steered share of a cancellation half-tail at 8 uA, 20 samples (project) | at most 0.8 | 0.61 | ss_cold | array_offset |
-| Drop of either rail from the pads to the far tile (project) | at most 10 mV | 3.1 mV | ss_hot | array_offset |
-| Supply current of the array, 8 uA on every channel (project, reported) | none | 24.8 mA | tt | array_supply |
-| Change of a live channel's supply current with one or three channels down, dark (project) | at most 1 % | 0.16 % | ss_hot | array_power_down |
-| Supply current of the array with all four channels down, dark (project, reported) | none | 0.10 uA | ss_hot | array_power_down |
+| Smallest VDS minus VDSAT, every channel, dark and lit, 20 samples (project) | at least 0.1 V | 0.105 V | ss_cold | array_offset |
+| Drop across a switch that is on (steering and string switches), 20 samples (project, reported) | none | 14.5 mV | ss_hot | array_offset |
+| Steered share of a cancellation half-tail at 8 uA, 20 samples (project) | at most 0.8 | 0.58 | ss_cold | array_offset |
+| Drop of either rail from the pads to the far tile (project) | at most 10 mV | 3.5 mV | ss_hot | array_offset |
+| Supply current of the array, 8 uA on every channel (project, reported) | none | 27.7 mA | tt | array_supply |
+| Change of a live channel's supply current with one or three channels down, dark (project) | at most 1 % | 0.18 % | ss_hot | array_power_down |
+| Supply current of the array with all four channels down, dark (project, reported) | none | 0.22 uA | ss_hot | array_power_down |
 
 A planted fault, one shared_bias branch drawn with its gate on its own drain, must fail the branch spread row (that
 branch carries about three times the others' current). The eye penalty and the crossing skew of -0.03 UI to
@@ -320,14 +331,13 @@ run ever shares a core and none comes near its time-out on a two-core machine. I
 output with its wall time and its CPU minutes (signoff and every process it waited for, faults included), then
 their sums and the pending list. `taskset -c 0,1 make -n check` shows the jobs that a two-core machine gets.
 
-On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took 15 min 45 s on 8 cores, the
-measurement tests (172) 114 s of it. The sign-off took 791 s of wall time and 79.5 CPU minutes: tia.toml 12 s and
-0.4 CPU minutes, array.toml 180 s and 22.6, misty_lens.toml 599 s and 56.5. The longest runs are the receiver's
-acquisition, power-up and wake runs, a few minutes of one core each. Before the TIA's extraction was merged finger
-by finger, the receiver's configuration alone took 185 CPU minutes on this machine. The same command on the next
-commit, confined to two cores (`taskset -c 0,1`, which nproc reads as 2), took 49 min 12 s: the tests 127 s, the
-sign-off 2,787 s of wall time and 85.9 CPU minutes (tia.toml 23 s, array.toml 833 s, misty_lens.toml 1,931 s), with
-every configuration at SIGNOFF PASS and no run near its time-out.
+On a clean clone with ../shared beside it and an empty HOME, `bash .ci/run` took about 56 minutes on 8 cores, the
+measurement tests (192) 135 s of it. The sign-off took 3,020 s of wall time and 305.7 CPU minutes: tia.toml 21 s and
+0.6 CPU minutes, array.toml 641 s and 80.6, misty_lens.toml 2,358 s and 224.5. That is over the project's bound of
+180 CPU minutes, which stands in signoff/pending: the loss-of-signal flag nearly doubles the receiver's transistors and
+so the cost of every transient, and the receiver's acquisition, wake, power-up and los_step runs take 7 to 11 minutes
+of one core each. Before the flag, the same command took 79.5 to 102.8 CPU minutes, and 49 min 12 s confined to two
+cores.
 
 | Target | What it does |
 |---|---|
@@ -357,8 +367,8 @@ every configuration at SIGNOFF PASS and no run near its time-out.
 | circuits/offset_integrator.spice | VDD VSS SENSP SENSN CANP CANN CMO CMI NBIAS PD | 1.4 Mohm arms, 5 pF per side, two-stage Miller OTA (DC gain above 380) with its own common-mode loop, 14 kohm and 1 pF output filter, reference string with its power-down switch | 0.09 mA |
 | circuits/receiver.spice | VDD VSS INP INN OUTP OUTN PD SQUELCH LOS | top level and receiver_core, with wire loads between the blocks | 7.33 mA |
 | circuits/shared_bias.spice | VDD VSS IBIAS0 IBIAS1 IBIAS2 IBIAS3 PD0 PD1 PD2 PD3 | the bias core and start-up of bias.spice with four PMOS branches of 95 uA, enabled while any PD pin is low (array) | 0.43 mA |
-| circuits/channel.spice | VDD VSS INP INN OUTP OUTN IBIAS PD SQUELCH LOS | the receiver's chain with wire loads on channel_bias, a local NBIAS diode and 4 pF bypass with the power-down steering into a dummy diode (array) | 6.1 mA |
-| circuits/receiver_array.spice | see the pin table above | four channels, shared_bias, bias wires and neighbour coupling, and array_supply (rails and damped decoupling) | 24.8 mA |
+| circuits/channel.spice | VDD VSS INP INN OUTP OUTN IBIAS PD SQUELCH LOS | the receiver's chain and its loss-of-signal detector with wire loads on channel_bias, a local NBIAS diode and 4 pF bypass with the power-down steering into a dummy diode (array) | 6.8 mA |
+| circuits/receiver_array.spice | see the pin table above | four channels, shared_bias, bias wires and neighbour coupling, and array_supply (rails and damped decoupling) | 27.7 mA |
 
 The TIA and integrator bring the break nets of their loops out as pins (FBP, FBN, CMO, CMI), which receiver.spice
 joins. The stability bench instantiates receiver_core, whose ports include every break pair, and opens each loop

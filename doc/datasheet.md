@@ -23,9 +23,11 @@ constant-gm beta multiplier biases every tail, so gm tracks the poly load resist
          +-------->|         |-->|     |-->|     |-->|     |-->|     |------>
                    |   tia   |   | la1 |   | la2 |   | la3 |   | cml |  OUTN
          +-------->|         |-->|     |-->|     |-->|     |-->|     |------>
-       [PD2]  INN  +----^----+   +-----+   +-----+   +--+--+   +-----+
-        VSS              | CANP, CANN                   | SENSP, SENSN
-                         +------ offset_integrator <----+
+       [PD2]  INN  +----^----+   +-----+   +--+--+   +--+--+   +--^--+
+        VSS              | CANP, CANN         |         | SENSP,   | SQ
+                         |                    +-> los_detector <-+--+--- SQUELCH
+                         |                        (LOS)     |
+                         +------ offset_integrator <--------+
    bias (beta multiplier and start-up) drives NBIAS into every tail
 ```
 
@@ -40,6 +42,8 @@ constant-gm beta multiplier biases every tail, so gm tracks the poly load resist
 | OUTP | output | CML, 200 ohm loads to VDD, drives 100 fF |
 | OUTN | output | CML, complement of OUTP |
 | PD | input | 1.8 V CMOS, high for power-down |
+| LOS | output | 1.8 V CMOS, high while the data's amplitude is too low, the offset loop is unsettled, or PD is high |
+| SQUELCH | input | 1.8 V CMOS, high to hold OUTP below OUTN while LOS is high |
 
 ## Power-down
 
@@ -55,7 +59,27 @@ down. The eye is open within the wake-up time of the performance table, with the
 | Mode | PD | Supply current | Outputs |
 |---|---|---|---|
 | Active | low | as in the performance table | CML data |
-| Power-down | high | leakage (power_down_current, power_down_leakage) | both at VDD |
+| Power-down | high | leakage (power_down_current, power_down_leakage), with SQUELCH low or high | both at VDD, LOS high |
+
+## Loss of signal and squelch
+
+LOS reads the amplitude of the data at the second limiter stage, where the offset loop has already removed the
+average light. A pre-amplifier and a full-wave rectifier in weak inversion feed a 150 ns average, which a comparator
+holds against a replica of the same path driven by a DC level at la2: about 80 mV while the amplitude is good and
+107 mV while it is not, set by a ratio of resistors times the bias voltage NBIAS, so the threshold does not follow
+VDD. In photocurrent the levels follow the gain from the input to la2, which spreads 1.71 to 1 over the corners. On
+20 mismatch samples a corner the median assert level is 0.86 uA peak-to-peak at tt, 0.50 uA to 0.58 uA at the slow
+corners and 1.50 uA at ff_cold, and the median de-assert level 1.34 uA at tt and 2.08 uA at ff_cold (schematic,
+with the ripple on). A window comparator on
+la3's average holds LOS high while the offset loop slews, after the light comes on or the fiber is pulled. LOS rises
+at once and falls only after its conditions have held for 0.6 us to 0.9 us. In power-down LOS is high.
+
+With SQUELCH high and LOS high the driver's pair is switched off and OUTP is pulled a full swing below OUTN, so a dark
+channel sends a steady zero. SQUELCH low leaves the outputs alone; every figure of the performance table is taken
+with SQUELCH low.
+
+The rows for LOS are in the performance table (los_ names). The assert and de-assert levels miss on some mismatch
+samples, and the open items below give their figures.
 
 ## Operating conditions
 
@@ -80,7 +104,7 @@ every crossing.
 
 ## Performance
 
-Every figure below comes from the sign-off run of 2026-12-21 17:15 UTC (`make check`, verdict of signoff/misty_lens.toml: PASS). Min and max are taken over the four corners, and over 20 mismatch samples
+Every figure below comes from the sign-off run of 2026-12-21 23:11 UTC (`make check`, verdict of signoff/misty_lens.toml: OPEN). Min and max are taken over the four corners, and over 20 mismatch samples
 a corner where a row is sampled. Typ is the tt value (the median of its samples for a sampled row). Source says what
 was simulated:
 
@@ -96,42 +120,52 @@ our own checks from the design reviews. A stretch row gates nothing and is print
 | Row | Origin | Limit | Min | Typ (tt) | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Eye width at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, whole receiver on transistors, typical corner (`eye_width_typical`) | specification | at least 0.6 | 0.88 | 0.88 | 0.88 | UI | extracted | met |
-| Eye width at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, whole receiver on transistors (`eye_width`) | specification | at least 0.6 | 0.865 | 0.88 | 0.89 | UI | extracted | met |
-| Lowest differential transimpedance from 2 MHz to 200 MHz, loop closed, per detector photocurrent (`transimpedance`) | specification | at least 78 | 117.5 | 121.7 | 123.6 | dBOhm | extracted | met |
-| Upper -3 dB bandwidth of the transimpedance, loop closed (`bandwidth`) | specification | at least 600 | 706.0 | 887.7 | 1006.3 | MHz | extracted | met |
-| Input noise current from .noise, integrated from 1 MHz to 1 GHz, per detector photocurrent (`noise`) | specification | at most 250 | 66.69 | 73.81 | 83.59 | nA | extracted | met |
+| Eye width at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, whole receiver on transistors (`eye_width`) | specification | at least 0.6 | 0.865 | 0.88 | 0.885 | UI | extracted | met |
+| Lowest differential transimpedance from 2 MHz to 200 MHz, loop closed, per detector photocurrent (`transimpedance`) | specification | at least 78 | 117.5 | 121.6 | 123.5 | dBOhm | extracted | met |
+| Upper -3 dB bandwidth of the transimpedance, loop closed (`bandwidth`) | specification | at least 600 | 700.1 | 881.3 | 1001.1 | MHz | extracted | met |
+| Input noise current from .noise, integrated from 1 MHz to 1 GHz, per detector photocurrent (`noise`) | specification | at most 250 | 66.7 | 73.82 | 83.61 | nA | extracted | met |
 | 20 mV peak at 100 MHz on VDD, referred to the input, loop closed (`supply_ripple`) | specification | at most 1 | 0.363 | 0.363 | 0.364 | uA | extracted | met |
-| Residual input offset, loop closed, in the dark, 20 mismatch samples at each corner, no trim (`residual_offset`) | specification | at most 0.3 | 0.00013 | 0.003 | 0.0148 | uA | extracted | met |
-| Supply current at the typical corner, averaged over the eye run (`supply_current`) | specification | at most 13 | 6.56 | 6.56 | 6.56 | mA | extracted | met |
+| Residual input offset, loop closed, in the dark, 20 mismatch samples at each corner, no trim (`residual_offset`) | specification | at most 0.3 | 0.00086 | 0.00419 | 0.0147 | uA | extracted | met |
+| Supply current at the typical corner, averaged over the eye run (`supply_current`) | specification | at most 13 | 7.33 | 7.33 | 7.33 | mA | extracted | met |
 | Phase margin of the TIA's differential shunt-feedback loop (`tia_phase_margin`) | specification | at least 45 | 63.84 | 68.03 | 72.1 | deg | extracted | met |
-| Phase margin of the TIA's common-mode feedback loop (`tia_cm_phase_margin`) | specification | at least 45 | 86.97 | 87.48 | 91.04 | deg | extracted | met |
-| Phase margin of the offset-cancellation loop (`loop_phase_margin`) | specification | at least 45 | 81.32 | 82.48 | 84.47 | deg | extracted | met |
+| Phase margin of the TIA's common-mode feedback loop (`tia_cm_phase_margin`) | specification | at least 45 | 86.66 | 87.12 | 90.74 | deg | extracted | met |
+| Phase margin of the offset-cancellation loop (`loop_phase_margin`) | specification | at least 45 | 81.19 | 82.36 | 84.33 | deg | extracted | met |
 | Time from VDD reaching 1.71 V to the bias current settling within 5% of its final value, supply ramps of 1 us and 1 ms (`bias_startup`) | specification | at most 10 | 0 | 0.386 | 0.902 | us | extracted | met |
-| Model -3 dB bandwidth against the transistors' at the same corner, magnitude of the difference (model) (`model_bandwidth`) | specification | at most 10 | 0.0912 | 0.111 | 0.111 | % | model | met |
-| Eye width at 1 Gb/s PRBS15, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall (model) (`eye_width_prbs15`) | specification | at least 0.6 | 0.795 | 0.815 | 0.815 | UI | model | met |
-| Eye height at 1.25 Gb/s PRBS7, 4 uA pp on 8 uA average, whole receiver on transistors (stretch) (`eye_height_1g25`) | specification | at least 150 | 501.2 | 603.0 | 680.3 | mV | extracted | stretch, met |
-| Input noise current, 1 MHz to 1 GHz (stretch) (`noise_stretch`) | specification | at most 150 | 66.69 | 73.81 | 83.59 | nA | extracted | stretch, met |
-| Open-loop input offset, spread over 20 mismatch samples at each corner (reported) (`open_loop_offset`) | specification | reported | 0.264 | 0.306 | 0.365 | uA | extracted | reported |
-| Peak baseline wander at the limiter input on PRBS15 (model, reported) (`baseline_wander`) | specification | reported | 4.1 | 5.48 | 5.52 | mV | model | reported |
-| Time from PD falling, with light, PRBS7 data and supply ripple on throughout, until every later 127-bit window of the eye is open to 0.6 UI at 250 mV (`wake_time`) | project | at most 10 | 1.52 | 2.3 | 5.19 | us | extracted | met |
-| Supply current of the receiver with PD high, in the dark (`power_down_current`) | project | at most 2 | 0.00279 | 0.00279 | 0.00279 | uA | extracted | met |
-| Supply current with PD high, in the dark, at every corner: leakage alone. A path left standing (a reference string, the start-up's pull-up, a gate left mid-rail) draws about 1 uA or more (`power_down_leakage`) | project | at most 0.2 | 0.00012 | 0.00279 | 0.0254 | uA | extracted | met |
-| Magnitude of OUTP - OUTN with PD high, both pulled to VDD by the driver's loads (`power_down_outputs`) | project | at most 10 | 0 | 0 | 0 | mV | extracted | met |
-| Mean rising minus mean falling zero crossing of the output eye, 1 Gb/s PRBS7 with supply ripple (`pulse_width_distortion`) | project | -0.03 to 0.03 | -0.00095 | 0.00033 | 0.00264 | UI | extracted | met |
-| Smallest VDS minus VDSAT over every conducting transistor of the receiver, NMOS and PMOS, dark and with 8 uA (`stacked_headroom`) | project | at least 0.1 | 0.108 | 0.184 | 0.199 | V | extracted | met |
-| Share of the cancellation pair's half-tail steered with 8 uA of light per detector (`steered_fraction`) | project | at most 0.8 | 0.26 | 0.369 | 0.535 |  | extracted | met |
-| Differential DC gain of the offset integrator's OTA with 8 uA of light per detector, loop closed (`ota_dc_gain`) | project | at least 200 | 395.1 | 475.2 | 519.1 |  | extracted | met |
-| Crossover of the offset-cancellation loop (`loop_crossover`) | project | 0.2 to 1 | 0.609 | 0.761 | 0.761 | MHz | extracted | met |
-| Transimpedance at 20 MHz minus that at 2 MHz, loop closed (`zt_low_frequency`) | project | -1 to 1 | -0.588 | -0.0368 | 0.379 | dB | extracted | met |
-| Eye width at 1 Gb/s PRBS7 with supply ripple on 20 mismatch samples, so the offset loop is seen to cancel the chain's mismatch under data (`eye_width_mismatch`) | project | at least 0.6 | 0.86 | not run at tt | 0.87 | UI | extracted | met |
-| Time from VDD reaching 1.71 V on a 1 us ramp until every later 127-bit window of the 1 Gb/s PRBS7 eye is open to 0.6 UI at 250 mV, light, data and supply ripple on from the start (`powerup_time`) | project | at most 10 | 1.46 | 2.21 | 3.93 | us | extracted | met |
-| Time from the light stepping on from dark to 8 uA with PRBS7 data until every later 127-bit window of the eye is open to 0.6 UI at 250 mV (`acquisition_time`) | project | at most 10 | 1.13 | 1.89 | 3.41 | us | extracted | met |
-| Mean rising minus mean falling zero crossing over the last 1,000 bits of the acquisition run, about 11 us to 12 us after the light step (`settled_skew`) | project | -0.03 to 0.03 | -0.00941 | 0.0109 | 0.0109 | UI | extracted | met |
+| Model -3 dB bandwidth against the transistors' at the same corner, magnitude of the difference (model) (`model_bandwidth`) | specification | at most 10 | 0.086 | 0.132 | 0.132 | % | model | met |
+| Eye width at 1 Gb/s PRBS15, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall (model) (`eye_width_prbs15`) | specification | at least 0.6 | 0.795 | 0.81 | 0.815 | UI | model | met |
+| Eye height at 1.25 Gb/s PRBS7, 4 uA pp on 8 uA average, whole receiver on transistors (stretch) (`eye_height_1g25`) | specification | at least 150 | 504.9 | 606.4 | 686.9 | mV | extracted | stretch, met |
+| Input noise current, 1 MHz to 1 GHz (stretch) (`noise_stretch`) | specification | at most 150 | 66.7 | 73.82 | 83.61 | nA | extracted | stretch, met |
+| Open-loop input offset, spread over 20 mismatch samples at each corner (reported) (`open_loop_offset`) | specification | reported | 0.264 | 0.307 | 0.366 | uA | extracted | reported |
+| Peak baseline wander at the limiter input on PRBS15 (model, reported) (`baseline_wander`) | specification | reported | 4.08 | 5.44 | 5.48 | mV | model | reported |
+| Time for LOS to go high and stay high after the fiber is pulled (8 uA with 4 uA peak-to-peak to dark, the loop slewing back) and after the data stops with the average kept, whole receiver, supply ripple on (`los_step_assert`) | project | at most 10 | 0.19 | 0.349 | 0.575 | us | extracted | met |
+| Time for LOS to go low and stay low after 4 uA peak-to-peak data starts under a steady 8 uA with the loop settled, supply ripple on (`los_step_deassert`) | project | at most 10 | 0.457 | 0.657 | 1.06 | us | extracted | met |
+| Time that LOS spends low while the light comes on from dark to 8 uA without data, through the loop's slew and 6 us in all (`los_light_without_data`) | project | at most 0 | 0 | 0 | 0 | ns | extracted | met |
+| Depth of the squelched output, OUTN - OUTP with SQUELCH high once LOS has been high 50 ns, at least the eye's 125 mV slice (`los_squelch`) | project | at least 125 | 245.9 | 295.4 | 330.4 | mV | extracted | met |
+| Time from PD falling, with light, PRBS7 data and supply ripple on throughout, until every later 127-bit window of the eye is open to 0.6 UI at 250 mV (`wake_time`) | project | at most 10 | 1.54 | 2.4 | 5.22 | us | extracted | met |
+| Peak-to-peak data with the supply ripple below which LOS asserts: the sample's DC transfer (loop held, both signs) corrected by the corner's PRBS7 waveform, against the comparator's falling trip. At least 0.5 uA, so LOS is high at 0.5 uA or less, the dark included (`los_assert_level`) | project | at least 0.5 | 0 | 0.834 | 1.84 | uA | extracted | pending |
+| Peak-to-peak data with the supply ripple above which LOS de-asserts, read as los_assert_level against the rising trip. At most 2 uA, so LOS is low at 2 uA or more (`los_deassert_level`) | project | at most 2 | 0.665 | 1.33 | 2.31 | uA | extracted | pending |
+| De-assert over assert amplitude of LOS, on the sample's DC transfer averaged over both signs (the comparator's own hysteresis referred to the input) (`los_hysteresis`) | project | at least 1.26 | 1.28 | 1.39 | 1.9 |  | extracted | met |
+| Largest change of the loss-of-signal waveform corrections from those committed in benches/los_correction.csv, which los_levels applies (the table is rebuilt by make los-correction) (`los_correction_current`) | project | at most 0.5 | 0.0244 | 0.0465 | 0.0628 | mV | extracted | met |
+| VDD minus LOS with PD high, squelch low and high: the flag is high in power-down (`power_down_los`) | project | at most 50 | 1.8e-06 | 2.4e-06 | 2e-05 | mV | extracted | met |
+| Supply current of the receiver with PD high, in the dark (`power_down_current`) | project | at most 2 | 0.00828 | 0.00828 | 0.00828 | uA | extracted | met |
+| Supply current with PD high, in the dark, at every corner: leakage alone. A path left standing (a reference string, the start-up's pull-up, a gate left mid-rail) draws about 1 uA or more (`power_down_leakage`) | project | at most 0.2 | 0.00024 | 0.00828 | 0.0589 | uA | extracted | met |
+| Magnitude of OUTP - OUTN with PD high, both pulled to VDD by the driver's loads (`power_down_outputs`) | project | at most 10 | 1.2e-06 | 4.1e-06 | 0.00024 | mV | extracted | met |
+| Mean rising minus mean falling zero crossing of the output eye, 1 Gb/s PRBS7 with supply ripple (`pulse_width_distortion`) | project | -0.03 to 0.03 | -0.00137 | -0.00016 | 0.00237 | UI | extracted | met |
+| Smallest VDS minus VDSAT over every conducting transistor of the receiver, NMOS and PMOS, dark and with 8 uA (`stacked_headroom`) | project | at least 0.1 | 0.108 | 0.183 | 0.195 | V | extracted | met |
+| Share of the cancellation pair's half-tail steered with 8 uA of light per detector (`steered_fraction`) | project | at most 0.8 | 0.263 | 0.366 | 0.541 |  | extracted | met |
+| Differential DC gain of the offset integrator's OTA with 8 uA of light per detector, loop closed (`ota_dc_gain`) | project | at least 200 | 390.7 | 470.9 | 520.6 |  | extracted | met |
+| Crossover of the offset-cancellation loop (`loop_crossover`) | project | 0.2 to 1 | 0.606 | 0.758 | 0.758 | MHz | extracted | met |
+| Transimpedance at 20 MHz minus that at 2 MHz, loop closed (`zt_low_frequency`) | project | -1 to 1 | -0.596 | -0.0499 | 0.364 | dB | extracted | met |
+| Eye width at 1 Gb/s PRBS7 with supply ripple on 20 mismatch samples, so the offset loop is seen to cancel the chain's mismatch under data (`eye_width_mismatch`) | project | at least 0.6 | 0.855 | not run at tt | 0.865 | UI | extracted | met |
+| Time from VDD reaching 1.71 V on a 1 us ramp until every later 127-bit window of the 1 Gb/s PRBS7 eye is open to 0.6 UI at 250 mV, light, data and supply ripple on from the start (`powerup_time`) | project | at most 10 | 1.49 | 2.28 | 3.94 | us | extracted | met |
+| Time from the light stepping on from dark to 8 uA with PRBS7 data until every later 127-bit window of the eye is open to 0.6 UI at 250 mV (`acquisition_time`) | project | at most 10 | 1.19 | 1.96 | 3.42 | us | extracted | met |
+| Mean rising minus mean falling zero crossing over the last 1,000 bits of the acquisition run, about 11 us to 12 us after the light step (`settled_skew`) | project | -0.03 to 0.03 | -0.00957 | 0.0106 | 0.0106 | UI | extracted | met |
 | Offset loop state at the end of a 1 ms supply ramp with steady 8 uA light, against its operating point, referred to the input (`slow_ramp_state`) | project | at most 0.02 | 6.2e-08 | 2.3e-07 | 1.6e-06 | uA | extracted | met |
-| Largest drop across a switch that conducts (the reference strings' power-down switches), dark and with 8 uA (reported) (`switch_drop`) | project | reported | 1.96 | 1.98 | 2.09 | mV | extracted | reported |
-| Eye width of the model on the bits of the transistor eye-long run, PRBS15 across the period's wrap, for comparison with that run (model, stretch) (`model_eye_width_long`) | project | at least 0.6 | 0.795 | 0.81 | 0.81 | UI | model | stretch, met |
-| Acquisition of the model after the acquire bench's light step, for comparison with that bench (model, stretch) (`model_acquisition_time`) | project | at most 10 | 1.23 | 2.02 | 3.63 | us | model | stretch, met |
-| Time constant of the offset loop under PRBS7 data after the light steps on, fitted to the loop state once it has made 90% of its change (reported) (`loop_time_constant`) | project | reported | 0.685 | 1.87 | 3.5 | us | extracted | reported |
+| Current that the offset loop steers into the inputs in the dark, as the test current that moves the feedback resistors' drops as far: the chain's offset, which rules out a flag on the average light (reported) (`dark_steering`) | project | reported | -0.598 | 0.0546 | 0.918 | uA | extracted | reported |
+| Largest drop across a switch that conducts (the reference strings' power-down switches), dark and with 8 uA (reported) (`switch_drop`) | project | reported | 8.25 | 9.5 | 11.34 | mV | extracted | reported |
+| Eye width of the model on the bits of the transistor eye-long run, PRBS15 across the period's wrap, for comparison with that run (model, stretch) (`model_eye_width_long`) | project | at least 0.6 | 0.79 | 0.81 | 0.81 | UI | model | stretch, met |
+| Acquisition of the model after the acquire bench's light step, for comparison with that bench (model, stretch) (`model_acquisition_time`) | project | at most 10 | 1.23 | 2.05 | 3.66 | us | model | stretch, met |
+| Time constant of the offset loop under PRBS7 data after the light steps on, fitted to the loop state once it has made 90% of its change (reported) (`loop_time_constant`) | project | reported | 0.69 | 1.87 | 3.48 | us | extracted | reported |
 | Differential TIA output over one detector's photocurrent, lowest value from 2 MHz to 200 MHz, TIA with its cancellation pair extracted, loaded by the first limiter stage, detectors at its inputs (`tia_transimpedance`) | specification | at least 78 | 80.7 | 82.15 | 83.39 | dBOhm | extracted | met |
 | Wiring capacitance of INP against INN in the extracted TIA, magnitude of the difference over the mean (`input_cap_match`) | project | at most 1 | 0.307 | 0.307 | 0.307 | % | extracted | met |
 | Wiring capacitance of OUTP against OUTN in the extracted TIA, magnitude of the difference over the mean (`output_cap_match`) | project | at most 1 | 0.19 | 0.19 | 0.19 | % | extracted | met |
@@ -180,6 +214,8 @@ carries 25 pF of MIM decoupling behind 34 ohm of poly.
 | OUTkP, OUTkN | output | channel k's CML data, 100 fF per side |
 | DVDDk, DVSSk | detector bias | tile k's own rails at the detector edge, for channel k's detectors only |
 | PDk | input | 1.8 V CMOS, high to power channel k down |
+| LOSk | output | 1.8 V CMOS, channel k's loss-of-signal flag (its benches run on the single receiver only) |
+| SQUELCH | input | 1.8 V CMOS, squelch for every channel, each gated by its own LOS |
 
 A downed channel steers its branch current from the shared core into a dummy diode to its own VSS and clamps its
 NBIAS, so the branch stays saturated and the core's shared gate never sees the change. The other channels keep
@@ -191,30 +227,30 @@ The array is judged behind its package: 1 nH and 0.2 ohm in each of VDD and VSS 
 channels 0, 2 and 3 send it shifted by 32, 64 and 96 bits, channel 2 inverted, and every channel is judged against
 its own bits. Crosstalk is the victim's differential output per ampere of one aggressor's photocurrent over the
 victim's own transimpedance at 20 MHz, swept from 1 MHz to 3 GHz with every channel dark. Every figure below comes
-from the sign-off run of 2026-12-21 17:05 UTC (`make check`, verdict of signoff/array.toml: PASS), with every channel's TIA extracted and the rest of the array from its schematics and estimated
+from the sign-off run of 2026-12-21 23:11 UTC (`make check`, verdict of signoff/array.toml: PASS), with every channel's TIA extracted and the rest of the array from its schematics and estimated
 wiring.
 
 | Row | Origin | Limit | Min | Typ (tt) | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors, typical corner (`array_eye_width_typical`) | specification | at least 0.6 | 0.815 | 0.815 | 0.815 | UI | extracted | met |
-| Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors (`array_eye_width`) | specification | at least 0.6 | 0.78 | 0.815 | 0.835 | UI | extracted | met |
-| Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz (reported) (`array_crosstalk`) | specification | reported | -57.31 | -56.52 | -56.31 | dB | extracted | reported |
+| Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors, typical corner (`array_eye_width_typical`) | specification | at least 0.6 | 0.82 | 0.82 | 0.82 | UI | extracted | met |
+| Lowest eye width of the four channels at 1 Gb/s PRBS7, 4 uA pp on 8 uA average, where the differential eye is 250 mV tall, the other three channels running their own data, whole array on transistors (`array_eye_width`) | specification | at least 0.6 | 0.79 | 0.82 | 0.82 | UI | extracted | met |
+| Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz (reported) (`array_crosstalk`) | specification | reported | -57.13 | -56.43 | -56.21 | dB | extracted | reported |
 | Time from VDD reaching 1.71 V until every bias branch of the shared core settles within 5% of its final value, supply ramps of 1 us and 1 ms (`array_bias_startup`) | specification | at most 10 | 0 | 1.13 | 2.66 | us | extracted | met |
-| Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz; the floor catches a bench whose channels share nothing (`array_crosstalk_limit`) | project | -150 to -40 | -57.31 | -56.52 | -56.31 | dB | extracted | met |
-| Lowest eye width of the four channels with the three aggressors 0.25, 0.5 and 0.75 UI late against the victim (`array_eye_width_late_aggressors`) | project | at least 0.6 | 0.775 | not run at tt | 0.795 | UI | extracted | met |
+| Largest differential output of a victim channel per ampere of an aggressor's photocurrent over the victim's own transimpedance at 20 MHz, every pair, 1 MHz to 3 GHz; the floor catches a bench whose channels share nothing (`array_crosstalk_limit`) | project | -150 to -40 | -57.13 | -56.43 | -56.21 | dB | extracted | met |
+| Lowest eye width of the four channels with the three aggressors 0.25, 0.5 and 0.75 UI late against the victim (`array_eye_width_late_aggressors`) | project | at least 0.6 | 0.785 | not run at tt | 0.795 | UI | extracted | met |
 | Lowest eye width of the three live channels while channel 2's PD rises once at the start of the judged window and stays high; void unless channel 2's output goes quiet and the live channels' loops hold still over the pattern period before the toggle (`array_eye_width_pd_toggle`) | project | at least 0.6 | 0.8 | not run at tt | 0.8 | UI | extracted | met |
-| Largest move of a live channel's loop state after channel 2's PD rises, against the same bit one pattern period earlier, referred to the input (reported) (`array_eye_pd_toggle_loop_shift`) | project | reported | 0.014 | not run at tt | 0.014 | uA | extracted | reported |
-| Eye width of the single receiver at the same corner minus the lowest eye width of the array's channels (reported) (`array_eye_penalty`) | project | reported | 0.05 | 0.065 | 0.08 | UI | extracted | reported |
-| Smallest VDS minus VDSAT over every conducting transistor of the array, behind the package and rails, dark and with 8 uA on every channel (`array_headroom`) | project | at least 0.1 | 0.119 | not run at tt | 0.2 | V | extracted | met |
-| Largest share of a channel's cancellation half-tail steered with 8 uA of light per detector, behind the package and rails (`array_steered_fraction`) | project | at most 0.8 | 0.398 | not run at tt | 0.611 |  | extracted | met |
-| Largest drop of either rail from the pads to the far tile, with 8 uA on every channel (`array_rail_drop`) | project | at most 10 | 1.6 | not run at tt | 3.07 | mV | extracted | met |
-| Largest drop across a switch that conducts (the channels' steering switches and the reference strings' power-down switches), every channel, dark and with 8 uA (reported) (`array_switch_drop`) | project | reported | 7.79 | not run at tt | 14.15 | mV | extracted | reported |
+| Largest move of a live channel's loop state after channel 2's PD rises, against the same bit one pattern period earlier, referred to the input (reported) (`array_eye_pd_toggle_loop_shift`) | project | reported | 0.0126 | not run at tt | 0.0126 | uA | extracted | reported |
+| Eye width of the single receiver at the same corner minus the lowest eye width of the array's channels (reported) (`array_eye_penalty`) | project | reported | 0.055 | 0.06 | 0.07 | UI | extracted | reported |
+| Smallest VDS minus VDSAT over every conducting transistor of the array, behind the package and rails, dark and with 8 uA on every channel (`array_headroom`) | project | at least 0.1 | 0.105 | not run at tt | 0.134 | V | extracted | met |
+| Largest share of a channel's cancellation half-tail steered with 8 uA of light per detector, behind the package and rails (`array_steered_fraction`) | project | at most 0.8 | 0.401 | not run at tt | 0.58 |  | extracted | met |
+| Largest drop of either rail from the pads to the far tile, with 8 uA on every channel (`array_rail_drop`) | project | at most 10 | 1.81 | not run at tt | 3.48 | mV | extracted | met |
+| Largest drop across a switch that conducts (the channels' steering switches and the reference strings' power-down switches), every channel, dark and with 8 uA (reported) (`array_switch_drop`) | project | reported | 8.19 | not run at tt | 14.49 | mV | extracted | reported |
 | Largest departure of a bias branch from the mean of the four at the end of the start-up run (`array_branch_spread`) | project | at most 5 | 0.0788 | 0.28 | 0.819 | % | extracted | met |
-| Largest impedance between VDD and VSS seen from a tile, 1 MHz to 3 GHz (reported) (`array_rail_impedance`) | project | reported | 6.84 | 7.63 | 8.88 | Ohm | extracted | reported |
-| Fall of the rail impedance seen from a tile after its largest value up to 3 GHz, worst tile; 0 dB while it still rises at 3 GHz. A damped network falls back a little through the channels' own capacitance across the rails; an undamped 8 pF rings with the bond wires and falls about 20 dB (`array_rail_peaking`) | project | at most 3 | 1.28 | 1.28 | 1.39 | dB | extracted | met |
-| Largest change of a live channel's supply current, dark, with one channel or three channels powered down, against its current with all four up (`array_pd_live_current_change`) | project | at most 1 | 0.112 | 0.126 | 0.158 | % | extracted | met |
-| Supply current of the whole array, dark, with all four channels powered down (reported) (`array_pd_current`) | project | reported | 0.00047 | 0.0121 | 0.104 | uA | extracted | reported |
-| Supply current of the whole array with 8 uA on every channel (reported) (`array_supply_current`) | project | reported | 24.75 | 24.75 | 24.75 | mA | extracted | reported |
+| Largest impedance between VDD and VSS seen from a tile, 1 MHz to 3 GHz (reported) (`array_rail_impedance`) | project | reported | 6.8 | 7.53 | 8.74 | Ohm | extracted | reported |
+| Fall of the rail impedance seen from a tile after its largest value up to 3 GHz, worst tile; 0 dB while it still rises at 3 GHz. A damped network falls back a little through the channels' own capacitance across the rails; an undamped 8 pF rings with the bond wires and falls about 20 dB (`array_rail_peaking`) | project | at most 3 | 2.04 | 2.04 | 2.21 | dB | extracted | met |
+| Largest change of a live channel's supply current, dark, with one channel or three channels powered down, against its current with all four up (`array_pd_live_current_change`) | project | at most 1 | 0.126 | 0.141 | 0.177 | % | extracted | met |
+| Supply current of the whole array, dark, with all four channels powered down (reported) (`array_pd_current`) | project | reported | 0.0009 | 0.0319 | 0.22 | uA | extracted | reported |
+| Supply current of the whole array with 8 uA on every channel (reported) (`array_supply_current`) | project | reported | 27.66 | 27.66 | 27.66 | mA | extracted | reported |
 
 | | |
 |---|---|
@@ -259,49 +295,49 @@ response to VDD at 100 MHz, less the upper detector's own path.
 
 | Parameter | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| rt, transimpedance to the sense point (la3 output) | kOhm | 904.0 | 1082.6 | 1090.8 | 586.0 |
-| gd, driver gain | V/V | 1.36 | 1.36 | 1.4 | 1.31 |
-| f1, first pole | MHz | 1380.0 | 1097.8 | 1306.8 | 1564.2 |
-| f2, second pole | MHz | 1380.0 | 1097.8 | 1306.8 | 1564.2 |
-| flf, offset loop pole | MHz | 0.742 | 0.569 | 0.632 | 0.775 |
+| rt, transimpedance to the sense point (la3 output) | kOhm | 897.9 | 1074.6 | 1082.8 | 582.6 |
+| gd, driver gain | V/V | 1.36 | 1.35 | 1.4 | 1.31 |
+| f1, first pole | MHz | 1370.0 | 1088.7 | 1296.0 | 1556.2 |
+| f2, second pole | MHz | 1370.0 | 1088.7 | 1296.0 | 1556.2 |
+| flf, offset loop pole | MHz | 0.735 | 0.562 | 0.625 | 0.767 |
 | vs_sat, la3 limited swing, differential | V | 0.814 | 0.912 | 0.674 | 0.837 |
 | vo_sat, driver limited swing into 100 fF, differential | V | 0.305 | 0.344 | 0.254 | 0.313 |
-| ztia, TIA transimpedance (limiter input) | kOhm | 13.63 | 15.38 | 14.9 | 11.72 |
-| ioff, input offset | fA | 0.78 | -0.0298 | 0.0627 | 0.169 |
-| inoise, input noise density | pA/rtHz | 2.34 | 2.64 | 2.11 | 2.32 |
-| gsup, supply conductance into the input | nS | -26.39 | -38.93 | -30.85 | -20.77 |
+| ztia, TIA transimpedance (limiter input) | kOhm | 13.63 | 15.37 | 14.9 | 11.71 |
+| ioff, input offset | fA | 0.602 | -0.832 | 0.282 | -0.169 |
+| inoise, input noise density | pA/rtHz | 2.34 | 2.65 | 2.11 | 2.32 |
+| gsup, supply conductance into the input | nS | -26.28 | -38.89 | -30.81 | -20.56 |
 | csup, supply capacitance into the input | fF | -1.08 | -1.08 | -1.08 | -1.07 |
-| idd, supply current | mA | 6.52 | 6.29 | 4.84 | 7.83 |
+| idd, supply current | mA | 7.29 | 7.02 | 5.41 | 8.75 |
 
 The model is compared with the transistors on its bandwidth at every corner (the model_bandwidth row), on the PRBS15
 eye over the same bits as the transistor record of `make eye-long`, and on acquisition after the light steps on.
 
 | Figure | Corner | Model | Transistors | Transistor run |
 |---|---|---|---|---|
-| -3 dB bandwidth (MHz) | tt | 886.8 | 887.7 | model bench, TIA extracted |
-| -3 dB bandwidth (MHz) | ss_hot | 705.3 | 706.0 | model bench, TIA extracted |
-| -3 dB bandwidth (MHz) | ss_cold | 839.6 | 840.4 | model bench, TIA extracted |
-| -3 dB bandwidth (MHz) | ff_cold | 1005.2 | 1006.3 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | tt | 880.1 | 881.3 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | ss_hot | 699.2 | 700.1 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | ss_cold | 832.5 | 833.5 | model bench, TIA extracted |
+| -3 dB bandwidth (MHz) | ff_cold | 1000.2 | 1001.1 | model bench, TIA extracted |
 | PRBS15 eye width over the eye-long bits (UI) | tt | 0.81 | 0.8 | make eye-long, TIA extracted |
 | PRBS15 crossing skew over the eye-long bits (UI) | tt | -0.0216 | -0.0259 | make eye-long, TIA extracted |
-| Loop wander over the eye-long bits (uA p-p) | tt | 0.697 | 0.836 | make eye-long, TIA extracted |
-| PRBS15 eye width over the eye-long bits (UI) | ss_hot | 0.795 | 0.78 | make eye-long, TIA extracted |
+| Loop wander over the eye-long bits (uA p-p) | tt | 0.692 | 0.836 | make eye-long, TIA extracted |
+| PRBS15 eye width over the eye-long bits (UI) | ss_hot | 0.79 | 0.78 | make eye-long, TIA extracted |
 | PRBS15 crossing skew over the eye-long bits (UI) | ss_hot | -0.0222 | -0.0254 | make eye-long, TIA extracted |
-| Loop wander over the eye-long bits (uA p-p) | ss_hot | 0.535 | 0.641 | make eye-long, TIA extracted |
+| Loop wander over the eye-long bits (uA p-p) | ss_hot | 0.532 | 0.641 | make eye-long, TIA extracted |
 | PRBS15 eye width over the eye-long bits (UI) | ss_cold | 0.81 | 0.81 | make eye-long, TIA extracted |
-| PRBS15 crossing skew over the eye-long bits (UI) | ss_cold | -0.0193 | -0.0197 | make eye-long, TIA extracted |
-| Loop wander over the eye-long bits (uA p-p) | ss_cold | 0.485 | 0.552 | make eye-long, TIA extracted |
+| PRBS15 crossing skew over the eye-long bits (UI) | ss_cold | -0.0194 | -0.0197 | make eye-long, TIA extracted |
+| Loop wander over the eye-long bits (uA p-p) | ss_cold | 0.483 | 0.552 | make eye-long, TIA extracted |
 | PRBS15 eye width over the eye-long bits (UI) | ff_cold | 0.805 | 0.8 | make eye-long, TIA extracted |
 | PRBS15 crossing skew over the eye-long bits (UI) | ff_cold | -0.0153 | -0.0175 | make eye-long, TIA extracted |
-| Loop wander over the eye-long bits (uA p-p) | ff_cold | 0.832 | 0.988 | make eye-long, TIA extracted |
-| Acquisition after the light step (us) | tt | 2.02 | 1.89 | acquire bench, TIA extracted |
-| Acquisition after the light step (us) | ss_hot | 3.04 | 2.91 | acquire bench, TIA extracted |
-| Acquisition after the light step (us) | ss_cold | 3.63 | 3.41 | acquire bench, TIA extracted |
-| Acquisition after the light step (us) | ff_cold | 1.23 | 1.13 | acquire bench, TIA extracted |
-| Loop time constant under data after the step (us) | tt | 1.5 | 1.87 | acquire bench, TIA extracted |
-| Loop time constant under data after the step (us) | ss_hot | 1.9 | 2.2 | acquire bench, TIA extracted |
-| Loop time constant under data after the step (us) | ss_cold | 3.14 | 3.5 | acquire bench, TIA extracted |
-| Loop time constant under data after the step (us) | ff_cold | 0.653 | 0.685 | acquire bench, TIA extracted |
+| Loop wander over the eye-long bits (uA p-p) | ff_cold | 0.827 | 0.988 | make eye-long, TIA extracted |
+| Acquisition after the light step (us) | tt | 2.05 | 1.96 | acquire bench, TIA extracted |
+| Acquisition after the light step (us) | ss_hot | 3.06 | 2.97 | acquire bench, TIA extracted |
+| Acquisition after the light step (us) | ss_cold | 3.66 | 3.42 | acquire bench, TIA extracted |
+| Acquisition after the light step (us) | ff_cold | 1.23 | 1.19 | acquire bench, TIA extracted |
+| Loop time constant under data after the step (us) | tt | 1.49 | 1.87 | acquire bench, TIA extracted |
+| Loop time constant under data after the step (us) | ss_hot | 1.89 | 2.19 | acquire bench, TIA extracted |
+| Loop time constant under data after the step (us) | ss_cold | 3.14 | 3.48 | acquire bench, TIA extracted |
+| Loop time constant under data after the step (us) | ff_cold | 0.653 | 0.69 | acquire bench, TIA extracted |
 
 The model's bandwidth lies within about 0.1 % of the transistors' at every corner, because its poles are placed at
 the transistors' -3 dB point and its own AC run only confirms that the parameters reach the model intact. On the
@@ -338,11 +374,12 @@ These figures come from `make input-range`, with the TIA extracted and the other
   microseconds after power-up or a change of light before the eye opens.
 - The loop is AC coupling with its corner below 1 MHz, so the data must be DC balanced. PRBS7 and PRBS15, with runs
   of up to 15 equal bits, are tested. Longer runs and unbalanced codes are not.
-- There is no loss-of-signal detection and no output squelch.
+- LOS reads the data's amplitude over PRBS7 at 1 Gb/s. Its average is 150 ns, so its levels depend on the data's
+  transition density, and they are not checked on other rates or codes.
 - The macro does not bias or protect its detectors, and its inputs expect the two-detector arrangement above. One
   detector alone leaves the TIA's inputs unbalanced.
-- Only the TIA is drawn. The bias, limiter, driver and integrator, and the array's bias core, tiles and wiring,
-  are judged on their schematics with estimated wire loads.
+- Only the TIA is drawn. The bias, limiter, driver, integrator and loss-of-signal detector, and the array's bias
+  core, tiles and wiring, are judged on their schematics with estimated wire loads.
 
 ## Open items
 
@@ -353,12 +390,15 @@ Every item that signoff/pending holds, with its reason:
 | crossed_headroom_low_poly | unmet at a crossing outside the locked corners (make crossed-corners): ss, 1.71 V, 100 C with low poly and MIM leaves -0.018 V over VDSAT on the TIA's cancellation tail (0.008 V before the integrator's reference went to 0.73 of VDD for the grid's start-up crossing), because the constant-gm bias raises every tail current 1.65 times there; the bias mirror and the driver pair were widened for it, the tails were not (doc/crossed_corners.md) |
 | crossed_headroom_hot | unmet at crossings outside the locked corners (make crossed-corners): ff, sf and fs at 1.71 V and 100 C, and ff at 1.89 V and 0 C with high poly and MIM, leave 0.050 V to 0.096 V over VDSAT on the TIA's pair, cascodes and cancellation tail after three recorded attempts (fs fell from 0.075 V to 0.050 V when the integrator's reference went to 0.73 of VDD) (doc/design_notes.md, doc/crossed_corners.md) |
 | grid_loop_crossover | unmet at seven of the 60 crossings outside the locked corners (make corner-grid): low poly and MIM at 0 C, and ss at 1.89 V and 100 C, put the offset loop's crossover at 1.00 MHz to 1.21 MHz against the project's 1 MHz (best figure 1.208 MHz at ss, 1.89 V, 0 C, low poly and MIM), and Zt(20 MHz) - Zt(2 MHz) at +1.04 dB and +1.22 dB against 1 dB at two of them; two recorded attempts (integrator arms of 1.8 and 1.7 Mohm) met the grid but left the loop's time constant at ss_cold too long for the acquire bench's record (doc/crossed_corners.md, doc/design_notes.md) |
+| misty_lens:spec:los_assert_level | unmet after three recorded attempts (doc/design_notes.md): 22 of 80 samples assert below 0.5 uA peak-to-peak with the ripple on (1 at tt, 10 at ss_hot, 11 at ss_cold; medians 0.86, 0.58 and 0.50 uA), the worst at 0 uA, where the dark reading with ripple lies above the falling trip; the assert level follows the input-to-la2 gain's 1.71 to 1 spread over the corners (median 1.50 uA at ff_cold), and the dark reading and the trip levels each spread about 8 mV sigma |
+| misty_lens:spec:los_deassert_level | unmet after three recorded attempts (doc/design_notes.md): 14 of 20 samples at ff_cold, where the chain's gain is lowest, de-assert above 2 uA peak-to-peak (median 2.08 uA, worst 2.31 uA); the other corners stay at 1.61 uA or less |
 | la_stage_layout | not drawn yet: la_stage_gain_1g of the locked la_stage limits waits for layout/la_stage.tcl and signoff/la_stage.toml |
 | cml_driver_layout | not drawn yet: driver_swing of the locked cml_driver limits waits for layout/cml_driver.tcl and signoff/cml_driver.toml |
 | offset_integrator_layout | not drawn yet: integrator_dc_gain of the locked offset_integrator limits waits for layout/offset_integrator.tcl and signoff/offset_integrator.toml |
 | bias_layout | not drawn yet: bias_supply_sensitivity of the locked bias limits waits for layout/bias.tcl and signoff/bias.toml |
 | shared_bias_layout | not drawn yet: branch_spread of the locked shared_bias limits waits for layout/shared_bias.tcl and signoff/shared_bias.toml |
-| loss_of_signal | not built yet: the LOS outputs (LOS0 to LOS3 on the array), the rows los_levels and los_step, LOS in power-down, the dark steering of the offset bench, and the fault los_feedback_inverted |
-| squelch | not built yet: the SQUELCH input and the squelched output of los_step |
 | detector_bias_filter | not built yet: the DBIAS pins with their on-chip low-pass and the supply row with the detector on DBIAS |
 | channel_tile_layout | not drawn yet: the channel tile and the array, with the detector bias filter in the tile, extracted into the crosstalk rows |
+| los_detector_layout | not drawn yet: the loss-of-signal detector (circuits/los_detector.spice) is judged on its schematic, with estimated wiring to la2 and the driver |
+| array_loss_of_signal | not built yet: the array's channels carry LOS0 to LOS3 and the shared SQUELCH, but los_levels and los_step run on the single receiver only, and array_power_down does not read LOS |
+| ci_cpu_minutes | unmet: make check took 305.7 CPU minutes on 8 cores in the clean-clone CI run (tia 0.6, array 80.6, misty_lens 224.5) against the project's 180; the loss-of-signal flag's 79 transistors nearly double the receiver's 101 and so the cost of every transient (the eye bench at tt: 17 s without it, 43 s with it), and its benches add about 55 CPU minutes; KLU, which is faster, runs no .noise analysis |

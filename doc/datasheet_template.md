@@ -67,8 +67,10 @@ LOS reads the amplitude of the data at the second limiter stage, where the offse
 average light. A pre-amplifier and a full-wave rectifier in weak inversion feed a 150 ns average, which a comparator
 holds against a replica of the same path driven by a DC level at la2: about 80 mV while the amplitude is good and
 107 mV while it is not, set by a ratio of resistors times the bias voltage NBIAS, so the threshold does not follow
-VDD. In photocurrent the levels follow the gain from the input to la2, which spreads 1.71 to 1 over the corners, so
-LOS asserts near 0.6 uA peak-to-peak at 1.71 V and slow corners and near 1.3 uA at ff_cold. A window comparator on
+VDD. In photocurrent the levels follow the gain from the input to la2, which spreads 1.71 to 1 over the corners. On
+20 mismatch samples a corner the median assert level is 0.86 uA peak-to-peak at tt, 0.50 uA to 0.58 uA at the slow
+corners and 1.50 uA at ff_cold, and the median de-assert level 1.34 uA at tt and 2.08 uA at ff_cold (schematic,
+with the ripple on). A window comparator on
 la3's average holds LOS high while the offset loop slews, after the light comes on or the fiber is pulled. LOS rises
 at once and falls only after its conditions have held for 0.6 us to 0.9 us. In power-down LOS is high.
 

@@ -256,8 +256,8 @@ ngspice on the kit's corners unless an entry says otherwise.
   Attempt 3 is the design: four copies of the main stage in parallel for the replica, the threshold as a ratio of
   resistors times NBIAS (an OTA copies NBIAS across RX), and the replica's common level tracking la2's. Its nominal
   assert levels spread as the gain does, and on 20 samples the dark reading and the trip levels each spread about
-  8 mV sigma (0.15 uA to 0.2 uA of input), so some samples at ss_hot and ss_cold assert below 0.5 uA and some at
-  ff_cold de-assert above 2 uA (figures in doc/datasheet.md). The dark reading's spread did not move when the stages'
+  8 mV sigma (0.15 uA to 0.2 uA of input), so 21 of 40 samples at ss_hot and ss_cold assert below 0.5 uA (medians 0.58 uA and 0.50 uA)
+  and 14 of 20 at ff_cold de-assert above 2 uA (median 2.08 uA), in the sign-off run. The dark reading's spread did not move when the stages'
   tails and loads were made four times larger. The two stages' input pairs (the main one small, because it loads
   la2) are what remains: the rectifier reads the main pair's offset in the dark, and the replica's offset adds to the
   threshold. The rows stay open in signoff/pending.
@@ -293,6 +293,10 @@ ngspice on the kit's corners unless an entry says otherwise.
   the model bench lost their figures) and the array eye deck's operating point at ff_cold then converged only as a
   transient one, which its judge refuses, so both configurations keep the default solver. los_step's record went
   from 16.5 us under a 200 ps bound to 14.5 us under 500 ps. The bound stays open in signoff/pending.
+- **Flag's switches near the judge's limit.** The power-down switches on the rectifiers' drains (W = 4 um, 50 uA)
+  and on the replica's common level (W = 8 um, 104 uA) had 37 mV and 40 mV across them, up to 48 mV on one sample,
+  just under the 50 mV below which the headroom judge calls a device a switch. They are 16 um and 32 um now, about
+  10 mV each.
 - **Power-down current through the flag.** The first power-down run drew 82 uA: the rectifiers' gates sit at VDD in
   power-down, and the average's clamp to VSS drew their current, and each window comparator's output clamp to VSS drew
   its pair's current from the mirror clamp. A later clamp of the OTA's output to VDD fed the OTA's pair backwards

@@ -1,5 +1,8 @@
 # Long transistor eye
 
+This record was made before the loss-of-signal detector was added to the receiver. The detector loads la2 with
+about 3 fF a side and took 6 MHz from the bandwidth at ss_hot; the record has not been taken again.
+
 The CI eye judges one PRBS7 period, which is too short to show how the offset loop wanders on long runs of ones and
 zeros. `make eye-long` runs the whole receiver at 1 Gb/s on PRBS15 for 6 us at the four locked corners, with the
 TIA extracted from its layout and the other blocks from their schematics. The stimulus is the 6 uA to 10 uA PRBS15 of
